@@ -1,0 +1,46 @@
+# VGA build, simulation and sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
+
+CELLS := balun ota_core ota_net combiner bias
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists sim test unit signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell; xschem exits 1 with no netlist when ~/.xschem is missing
+build/%.spice: cells/%.sch | build
+	@mkdir -p $(XSCHEM_HOME)
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build -N $*.spice $<
+	@test -s $@
+
+build:
+	mkdir -p build
+
+# Main job: gain step and 2 GHz gain at both control ends, typical corner
+sim: netlists
+	signoff sim signoff/vga.toml function --corner tt
+	signoff sim signoff/vga.toml sparam --corner tt
+
+unit:
+	tclsh tests/run_tests.tcl
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: netlists unit signoff
+
+clean:
+	rm -rf build

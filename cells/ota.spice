@@ -1,0 +1,23 @@
+* OTA with its feedback network
+
+* Loop-gain probes go between the network and the core, so ota_open brings
+* both sides of INP, INN and CMS out; ota joins them.
+.subckt ota_open BP BN OUTP OUTN TAIL ICM VDD VSS INPN INNN CMSN INPC INNC CMSC
+xnet BP BN INPN INNN OUTP OUTN XP XN CGP CGN CMSN VINCM VCAS VSS ota_net
+xcore INPC INNC OUTP OUTN XP XN CGP CGN CMSC VINCM VCAS TAIL ICM VDD VSS ota_core
+
+* wire loads between core and network
+xwoutp OUTP VSS cparasitic C=10f
+xwoutn OUTN VSS cparasitic C=10f
+xwinp INPC VSS cparasitic C=10f
+xwinn INNC VSS cparasitic C=10f
+xwxp XP VSS cparasitic C=8f
+xwxn XN VSS cparasitic C=8f
+xwcgp CGP VSS cparasitic C=5f
+xwcgn CGN VSS cparasitic C=5f
+xwcms CMSC VSS cparasitic C=5f
+.ends
+
+.subckt ota BP BN OUTP OUTN TAIL ICM VDD VSS
+xopen BP BN OUTP OUTN TAIL ICM VDD VSS INP INN CMS INP INN CMS ota_open
+.ends

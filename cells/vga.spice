@@ -1,0 +1,26 @@
+* VGA top level
+
+* vga_open brings the OTA's probe points out for the loop testbench; vga
+* joins them and is the product.
+.subckt vga_open RFIN RFOUT VCTRL IBIAS VDD VSS INPN INNN CMSN INPC INNC CMSC
+xbalun RFIN BALP BALN ICG ICS VDD VSS balun
+xota BALP BALN OTAP OTAN ITAIL ICM VDD VSS INPN INNN CMSN INPC INNC CMSC ota_open
+xcomb OTAP OTAN RFOUT ICMB VDD VSS combiner
+xbias IBIAS VCTRL ITAIL ICM ICG ICS ICMB VDD VSS bias
+
+* estimated wire loads between blocks
+xwbalp BALP VSS cparasitic C=25f
+xwbaln BALN VSS cparasitic C=25f
+xwotap OTAP VSS cparasitic C=20f
+xwotan OTAN VSS cparasitic C=20f
+xwitail ITAIL VSS cparasitic C=30f
+xwicm ICM VSS cparasitic C=30f
+xwicg ICG VSS cparasitic C=30f
+xwics ICS VSS cparasitic C=30f
+xwicmb ICMB VSS cparasitic C=30f
+xwvctrl VCTRL VSS cparasitic C=20f
+.ends
+
+.subckt vga RFIN RFOUT VCTRL IBIAS VDD VSS
+xopen RFIN RFOUT VCTRL IBIAS VDD VSS INP INN CMS INP INN CMS vga_open
+.ends
