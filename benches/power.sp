@@ -32,6 +32,37 @@ print vctrl_now pdc_mw ota_vcm
 
 * OTA device margins, V_DS - V_dsat, at the operating point
 op
-OTA_MARGINS
+* every OTA signal and bias device; M27 is the compensation capacitor and
+* M28 its series resistor, which works in triode on purpose
+let margin_m1 = abs(@n.xvga.xopen.xota.xcore.xm1.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm1.nsg13_lv_nmos[vdss])
+let margin_m2 = abs(@n.xvga.xopen.xota.xcore.xm2.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm2.nsg13_lv_nmos[vdss])
+let margin_m3 = abs(@n.xvga.xopen.xota.xcore.xm3.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm3.nsg13_lv_nmos[vdss])
+let margin_m4 = abs(@n.xvga.xopen.xota.xcore.xm4.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm4.nsg13_lv_nmos[vdss])
+let margin_m5 = abs(@n.xvga.xopen.xota.xcore.xm5.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm5.nsg13_lv_nmos[vdss])
+let margin_m6 = abs(@n.xvga.xopen.xota.xcore.xm6.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm6.nsg13_lv_nmos[vdss])
+let margin_m7 = abs(@n.xvga.xopen.xota.xcore.xm7.nsg13_lv_pmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm7.nsg13_lv_pmos[vdss])
+let margin_m8 = abs(@n.xvga.xopen.xota.xcore.xm8.nsg13_lv_pmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm8.nsg13_lv_pmos[vdss])
+let margin_m9 = abs(@n.xvga.xopen.xota.xcore.xm9.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm9.nsg13_lv_nmos[vdss])
+let margin_m10 = abs(@n.xvga.xopen.xota.xcore.xm10.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm10.nsg13_lv_nmos[vdss])
+let margin_m11 = abs(@n.xvga.xopen.xota.xcore.xm11.nsg13_lv_pmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm11.nsg13_lv_pmos[vdss])
+let margin_m12 = abs(@n.xvga.xopen.xota.xcore.xm12.nsg13_lv_pmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm12.nsg13_lv_pmos[vdss])
+let margin_m13 = abs(@n.xvga.xopen.xota.xcore.xm13.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm13.nsg13_lv_nmos[vdss])
+let margin_m14 = abs(@n.xvga.xopen.xota.xcore.xm14.nsg13_lv_pmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm14.nsg13_lv_pmos[vdss])
+let margin_m15 = abs(@n.xvga.xopen.xota.xcore.xm15.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm15.nsg13_lv_nmos[vdss])
+let margin_m16 = abs(@n.xvga.xopen.xota.xcore.xm16.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm16.nsg13_lv_nmos[vdss])
+let margin_m17 = abs(@n.xvga.xopen.xota.xcore.xm17.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm17.nsg13_lv_nmos[vdss])
+let margin_m18 = abs(@n.xvga.xopen.xota.xcore.xm18.nsg13_lv_pmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm18.nsg13_lv_pmos[vdss])
+let margin_m19 = abs(@n.xvga.xopen.xota.xcore.xm19.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm19.nsg13_lv_nmos[vdss])
+let margin_m20 = abs(@n.xvga.xopen.xota.xcore.xm20.nsg13_lv_pmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm20.nsg13_lv_pmos[vdss])
+let margin_m21 = abs(@n.xvga.xopen.xota.xcore.xm21.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm21.nsg13_lv_nmos[vdss])
+let margin_m22 = abs(@n.xvga.xopen.xota.xcore.xm22.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm22.nsg13_lv_nmos[vdss])
+let margin_m23 = abs(@n.xvga.xopen.xota.xcore.xm23.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm23.nsg13_lv_nmos[vdss])
+let margin_m24 = abs(@n.xvga.xopen.xota.xcore.xm24.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm24.nsg13_lv_nmos[vdss])
+let margin_m25 = abs(@n.xvga.xopen.xota.xcore.xm25.nsg13_lv_pmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm25.nsg13_lv_pmos[vdss])
+let margin_m26 = abs(@n.xvga.xopen.xota.xcore.xm26.nsg13_lv_pmos[vds]) - abs(@n.xvga.xopen.xota.xcore.xm26.nsg13_lv_pmos[vdss])
+print margin_m1 margin_m2 margin_m3 margin_m4 margin_m5 margin_m6 margin_m7
+print margin_m8 margin_m9 margin_m10 margin_m11 margin_m12 margin_m13 margin_m14
+print margin_m15 margin_m16 margin_m17 margin_m18 margin_m19 margin_m20 margin_m21
+print margin_m22 margin_m23 margin_m24 margin_m25 margin_m26
 .endc
 .end

@@ -33,11 +33,11 @@ C {devices/lab_pin.sym} 220 -630 0 0 {name=l11 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 180 -600 2 0 {name=l12 sig_type=std_logic lab=ICG}
 C {devices/lab_pin.sym} 220 -570 0 0 {name=l13 sig_type=std_logic lab=SRC}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {gm/Id 14.5 at 1.24 mA, 24 fingers of 8 um} 250 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=RB1 w=10e-6 l=7.04e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {gm/Id 15 at 1.15 mA, 24 fingers of 8 um} 250 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=RB1 w=10e-6 l=12.0e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 200 -830 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -770 0 0 {name=l16 sig_type=std_logic lab=OUTP}
-T {R_b 190 ohm} 220 -810 0 0 0.2 0.2 {}
+T {R_b 320 ohm, raises balun gain over the OTA noise} 220 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=RS1 w=2e-6 l=6.6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l17 sig_type=std_logic lab=SRC}
 C {devices/lab_pin.sym} 200 -370 0 0 {name=l18 sig_type=std_logic lab=VSS}
@@ -57,23 +57,23 @@ C {devices/lab_pin.sym} 880 -600 2 0 {name=l26 sig_type=std_logic lab=ICG}
 C {devices/lab_pin.sym} 920 -570 0 0 {name=l27 sig_type=std_logic lab=REP1}
 C {devices/lab_pin.sym} 920 -600 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {one finger of M1, 1/24 at equal density} 950 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 -400 0 0 {name=RR1 w=2e-6 l=6.6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 920 -400 0 0 {name=RR1 w=2e-6 l=6.0e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 920 -430 0 0 {name=l29 sig_type=std_logic lab=REP1}
 C {devices/lab_pin.sym} 920 -370 0 0 {name=l30 sig_type=std_logic lab=REP2}
-T {six units in series, 24 times RS} 940 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 -400 0 0 {name=RR2 w=2e-6 l=6.6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {six short units, 22 times RS, CG at 1.15 mA and ICG 25 mV lower} 940 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 -400 0 0 {name=RR2 w=2e-6 l=6.0e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1080 -430 0 0 {name=l31 sig_type=std_logic lab=REP2}
 C {devices/lab_pin.sym} 1080 -370 0 0 {name=l32 sig_type=std_logic lab=REP3}
-C {sg13g2_pr/rppd.sym} 1240 -400 0 0 {name=RR3 w=2e-6 l=6.6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1240 -400 0 0 {name=RR3 w=2e-6 l=6.0e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1240 -430 0 0 {name=l33 sig_type=std_logic lab=REP3}
 C {devices/lab_pin.sym} 1240 -370 0 0 {name=l34 sig_type=std_logic lab=REP4}
-C {sg13g2_pr/rppd.sym} 1400 -400 0 0 {name=RR4 w=2e-6 l=6.6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1400 -400 0 0 {name=RR4 w=2e-6 l=6.0e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1400 -430 0 0 {name=l35 sig_type=std_logic lab=REP4}
 C {devices/lab_pin.sym} 1400 -370 0 0 {name=l36 sig_type=std_logic lab=REP5}
-C {sg13g2_pr/rppd.sym} 1560 -400 0 0 {name=RR5 w=2e-6 l=6.6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1560 -400 0 0 {name=RR5 w=2e-6 l=6.0e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1560 -430 0 0 {name=l37 sig_type=std_logic lab=REP5}
 C {devices/lab_pin.sym} 1560 -370 0 0 {name=l38 sig_type=std_logic lab=REP6}
-C {sg13g2_pr/rppd.sym} 1720 -400 0 0 {name=RR6 w=2e-6 l=6.6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1720 -400 0 0 {name=RR6 w=2e-6 l=6.0e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1720 -430 0 0 {name=l39 sig_type=std_logic lab=REP6}
 C {devices/lab_pin.sym} 1720 -370 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1100 -800 0 0 {name=CB1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
@@ -97,39 +97,55 @@ C {sg13g2_pr/rhigh.sym} 1700 -800 0 0 {name=RG w=1e-6 l=15e-6 model=rhigh spicep
 C {devices/lab_pin.sym} 1700 -830 0 0 {name=l51 sig_type=std_logic lab=ICS}
 C {devices/lab_pin.sym} 1700 -770 0 0 {name=l52 sig_type=std_logic lab=GCS}
 T {20 kohm, bias feed} 1720 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -600 0 0 {name=M2 l=0.13u w=134.4u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -630 0 0 {name=l53 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -600 0 0 {name=M2 l=0.13u w=216u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -630 0 0 {name=l53 sig_type=std_logic lab=CASN}
 C {devices/lab_pin.sym} 1880 -600 2 0 {name=l54 sig_type=std_logic lab=GCS}
 C {devices/lab_pin.sym} 1920 -570 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 -600 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {gm/Id 12 at 1.75 mA, 28 fingers of 4.8 um, sized for output balance} 1950 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 -800 0 0 {name=RB2 w=10e-6 l=7.04e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1920 -830 0 0 {name=l57 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 -770 0 0 {name=l58 sig_type=std_logic lab=OUTN}
-T {R_b 190 ohm} 1940 -810 0 0 0.2 0.2 {}
+T {gm/Id 12.7 at 2.5 mA, 36 fingers of 6 um, halves its noise term} 1950 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -600 0 0 {name=M5 l=0.13u w=320u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -630 0 0 {name=l57 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 2580 -600 2 0 {name=l58 sig_type=std_logic lab=ICG}
+C {devices/lab_pin.sym} 2620 -570 0 0 {name=l59 sig_type=std_logic lab=CASN}
+C {devices/lab_pin.sym} 2620 -600 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {cascode, 40 fingers of 8 um, low Vgs keeps M2 out of triode} 2650 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 -800 0 0 {name=RB2 w=10e-6 l=7.4e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1920 -830 0 0 {name=l61 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 -770 0 0 {name=l62 sig_type=std_logic lab=OUTN}
+T {200 ohm, gm_cs R_b2 matches gm_cg R_b1} 1940 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -600 0 0 {name=M4 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -630 0 0 {name=l59 sig_type=std_logic lab=ICS}
-C {devices/lab_pin.sym} 2280 -600 2 0 {name=l60 sig_type=std_logic lab=ICS}
-C {devices/lab_pin.sym} 2320 -570 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 -600 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {one finger of M2} 2350 -660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2320 -630 0 0 {name=l63 sig_type=std_logic lab=CASR}
+C {devices/lab_pin.sym} 2280 -600 2 0 {name=l64 sig_type=std_logic lab=ICS}
+C {devices/lab_pin.sym} 2320 -570 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2320 -600 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {1/45 of M2} 2350 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -600 0 0 {name=M6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -630 0 0 {name=l67 sig_type=std_logic lab=ICS}
+C {devices/lab_pin.sym} 2880 -600 2 0 {name=l68 sig_type=std_logic lab=ICG}
+C {devices/lab_pin.sym} 2920 -570 0 0 {name=l69 sig_type=std_logic lab=CASR}
+C {devices/lab_pin.sym} 2920 -600 0 0 {name=l70 sig_type=std_logic lab=VSS}
+T {one finger of M5, holds M4 at the Vds of M2} 2950 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 -200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 200 -230 0 0 {name=l63 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 200 -170 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -230 0 0 {name=l71 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {pad to block} 220 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 400 -230 0 0 {name=l65 sig_type=std_logic lab=SRC}
-C {devices/lab_pin.sym} 400 -170 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -230 0 0 {name=l73 sig_type=std_logic lab=SRC}
+C {devices/lab_pin.sym} 400 -170 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {block to both devices} 420 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 600 -230 0 0 {name=l67 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 600 -170 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 -230 0 0 {name=l75 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 600 -170 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {drain to OTA coupling cap} 620 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -230 0 0 {name=l69 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 800 -170 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -230 0 0 {name=l77 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 800 -170 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {drain to OTA coupling cap} 820 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -230 0 0 {name=l71 sig_type=std_logic lab=GCS}
-C {devices/lab_pin.sym} 1000 -170 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 -230 0 0 {name=l79 sig_type=std_logic lab=GCS}
+C {devices/lab_pin.sym} 1000 -170 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {coupling cap to gate} 1020 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -230 0 0 {name=l81 sig_type=std_logic lab=CASN}
+C {devices/lab_pin.sym} 1200 -170 0 0 {name=l82 sig_type=std_logic lab=VSS}
+T {CS to cascode} 1220 -210 0 0 0.2 0.2 {}

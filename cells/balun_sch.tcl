@@ -69,8 +69,8 @@ for {set i 1} {$i <= 5} {incr i} {
 }
 
 # Common-gate device and its source resistor
-nmos M1 200 -600 192u 24 OUTP ICG SRC VSS "gm/Id 14.5 at 1.24 mA, 24 fingers of 8 um"
-resistor rppd RB1 200 -800 10e-6 7.04e-6 VDD OUTP "R_b 190 ohm"
+nmos M1 200 -600 192u 24 OUTP ICG SRC VSS "gm/Id 15 at 1.15 mA, 24 fingers of 8 um"
+resistor rppd RB1 200 -800 10e-6 12.0e-6 VDD OUTP "R_b 320 ohm, raises balun gain over the OTA noise"
 for {set i 1} {$i <= 4} {incr i} {
     resistor rppd RS$i [expr {40 + 160 * $i}] -400 2e-6 6.6e-6 SRC VSS [expr {$i == 1 ? "four 890 ohm units, 222 ohm sets Rin near 41 ohm" : ""}]
 }
@@ -80,19 +80,21 @@ nmos M3 900 -600 8u 1 ICG ICG REP1 VSS "one finger of M1, 1/24 at equal density"
 for {set i 1} {$i <= 6} {incr i} {
     set top [expr {$i == 1 ? "REP1" : "REP$i"}]
     set bottom [expr {$i == 6 ? "VSS" : "REP[expr {$i + 1}]"}]
-    resistor rppd RR$i [expr {760 + 160 * $i}] -400 2e-6 6.6e-6 $top $bottom [expr {$i == 1 ? "six units in series, 24 times RS" : ""}]
+    resistor rppd RR$i [expr {760 + 160 * $i}] -400 2e-6 6.0e-6 $top $bottom [expr {$i == 1 ? "six short units, 22 times RS, CG at 1.15 mA and ICG 25 mV lower" : ""}]
 }
 mim CB1 1100 -800 36e-6 ICG VSS "gate bypass 3.9 pF, 20 ohm at 2 GHz"
 mim CB2 1260 -800 36e-6 ICG VSS ""
 
-# Common-source device, gate coupled from the common-gate source
+# Cascoded common-source device, gate coupled from the common-gate source
 for {set i 1} {$i <= 3} {incr i} {
     mim C[expr {$i + 5}] [expr {1500 + 160 * $i}] -1000 45e-6 SRC GCS [expr {$i == 1 ? "9.1 pF against the gate load, 0.25 dB loss" : ""}]
 }
 resistor rhigh RG 1700 -800 1e-6 15e-6 ICS GCS "20 kohm, bias feed"
-nmos M2 1900 -600 134.4u 28 OUTN GCS VSS VSS "gm/Id 12 at 1.75 mA, 28 fingers of 4.8 um, sized for output balance"
-resistor rppd RB2 1920 -800 10e-6 7.04e-6 VDD OUTN "R_b 190 ohm"
-nmos M4 2300 -600 4.8u 1 ICS ICS VSS VSS "one finger of M2"
+nmos M2 1900 -600 216u 36 CASN GCS VSS VSS "gm/Id 12.7 at 2.5 mA, 36 fingers of 6 um, halves its noise term"
+nmos M5 2600 -600 320u 40 OUTN ICG CASN VSS "cascode, 40 fingers of 8 um, low Vgs keeps M2 out of triode"
+resistor rppd RB2 1920 -800 10e-6 7.4e-6 VDD OUTN "200 ohm, gm_cs R_b2 matches gm_cg R_b1"
+nmos M4 2300 -600 4.8u 1 CASR ICS VSS VSS "1/45 of M2"
+nmos M6 2900 -600 8u 1 ICS ICG CASR VSS "one finger of M5, holds M4 at the Vds of M2"
 
 # Wire loads
 wire_load CW1 200 -200 20f IN "pad to block"
@@ -100,6 +102,7 @@ wire_load CW2 400 -200 30f SRC "block to both devices"
 wire_load CW3 600 -200 20f OUTP "drain to OTA coupling cap"
 wire_load CW4 800 -200 20f OUTN "drain to OTA coupling cap"
 wire_load CW5 1000 -200 10f GCS "coupling cap to gate"
+wire_load CW6 1200 -200 10f CASN "CS to cascode"
 
 close $out
 puts "balun.sch written with $labels labels"
