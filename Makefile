@@ -5,13 +5,20 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
 CELLS := balun ota_core ota_net combiner bias
+WRITERS := balun_sch bias_sch ota_sch
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test unit signoff clean
+.PHONY: all schematics netlists sim test unit signoff clean
 
-all: netlists
+all: schematics netlists
+
+# Write the generated schematics afresh; sign-off compares them with the
+# committed ones in cells/
+schematics:
+	@mkdir -p build/sch
+	for writer in $(WRITERS); do tclsh cells/$$writer.tcl build/sch || exit 1; done
 
 netlists: $(NETLISTS)
 
@@ -27,20 +34,20 @@ build:
 	mkdir -p build
 
 # Main job: gain step and 2 GHz gain at both control ends, typical corner
-sim: netlists
-	signoff sim signoff/vga.toml function --corner tt
-	signoff sim signoff/vga.toml sparam --corner tt
+sim: all
+	signoff sim signoff/vga.toml function --corner tt --samples 0
+	signoff sim signoff/vga.toml sparam --corner tt --samples 0
 
 unit:
 	tclsh tests/run_tests.tcl
 
-signoff: netlists
+signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: netlists unit signoff
+test: all unit signoff
 
 clean:
 	rm -rf build

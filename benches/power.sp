@@ -64,5 +64,85 @@ print margin_m1 margin_m2 margin_m3 margin_m4 margin_m5 margin_m6 margin_m7
 print margin_m8 margin_m9 margin_m10 margin_m11 margin_m12 margin_m13 margin_m14
 print margin_m15 margin_m16 margin_m17 margin_m18 margin_m19 margin_m20 margin_m21
 print margin_m22 margin_m23 margin_m24 margin_m25 margin_m26
+
+* smallest margin, for the headroom row; compose reads a negative value as a
+* subtraction from the one before it, so take the minimum one device at a time
+let margin_min = margin_m1
+if margin_m2 < margin_min
+  let margin_min = margin_m2
+end
+if margin_m3 < margin_min
+  let margin_min = margin_m3
+end
+if margin_m4 < margin_min
+  let margin_min = margin_m4
+end
+if margin_m5 < margin_min
+  let margin_min = margin_m5
+end
+if margin_m6 < margin_min
+  let margin_min = margin_m6
+end
+if margin_m7 < margin_min
+  let margin_min = margin_m7
+end
+if margin_m8 < margin_min
+  let margin_min = margin_m8
+end
+if margin_m9 < margin_min
+  let margin_min = margin_m9
+end
+if margin_m10 < margin_min
+  let margin_min = margin_m10
+end
+if margin_m11 < margin_min
+  let margin_min = margin_m11
+end
+if margin_m12 < margin_min
+  let margin_min = margin_m12
+end
+if margin_m13 < margin_min
+  let margin_min = margin_m13
+end
+if margin_m14 < margin_min
+  let margin_min = margin_m14
+end
+if margin_m15 < margin_min
+  let margin_min = margin_m15
+end
+if margin_m16 < margin_min
+  let margin_min = margin_m16
+end
+if margin_m17 < margin_min
+  let margin_min = margin_m17
+end
+if margin_m18 < margin_min
+  let margin_min = margin_m18
+end
+if margin_m19 < margin_min
+  let margin_min = margin_m19
+end
+if margin_m20 < margin_min
+  let margin_min = margin_m20
+end
+if margin_m21 < margin_min
+  let margin_min = margin_m21
+end
+if margin_m22 < margin_min
+  let margin_min = margin_m22
+end
+if margin_m23 < margin_min
+  let margin_min = margin_m23
+end
+if margin_m24 < margin_min
+  let margin_min = margin_m24
+end
+if margin_m25 < margin_min
+  let margin_min = margin_m25
+end
+if margin_m26 < margin_min
+  let margin_min = margin_m26
+end
+print margin_min
 .endc
 .end

@@ -6,8 +6,8 @@ S {}
 E {}
 T {Written by balun_sch.tcl. Edit the script and run it again, not this file.} -400 -1300 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p_in lab=IN}
-C {devices/opin.sym} -400 -1160 0 0 {name=p_outp lab=OUTP}
-C {devices/opin.sym} -400 -1120 0 0 {name=p_outn lab=OUTN}
+C {devices/iopin.sym} -400 -1160 0 0 {name=p_outp lab=OUTP}
+C {devices/iopin.sym} -400 -1120 0 0 {name=p_outn lab=OUTN}
 C {devices/iopin.sym} -400 -1080 0 0 {name=p_icg lab=ICG}
 C {devices/iopin.sym} -400 -1040 0 0 {name=p_ics lab=ICS}
 C {devices/iopin.sym} -400 -1000 0 0 {name=p_vdd lab=VDD}

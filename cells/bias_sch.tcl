@@ -1,57 +1,7 @@
 #!/usr/bin/env tclsh
 # Bias schematic writer
 
-set out [open [file join [file dirname [info script]] bias.sch] w]
-set labels 0
-
-proc emit {line} { puts $::out $line }
-
-# Place one net label on a pin point
-proc label {x y net {rot 0}} {
-    incr ::labels
-    emit "C {devices/lab_pin.sym} $x $y $rot 0 {name=l$::labels sig_type=std_logic lab=$net}"
-}
-
-proc note {x y text} {
-    if {$text eq ""} return
-    emit "T {$text} $x $y 0 0 0.2 0.2 {}"
-}
-
-# NMOS with labels on D G S B
-proc nmos {name x y w l ng d g s b why} {
-    emit "C {sg13g2_pr/sg13_lv_nmos.sym} $x $y 0 0 {name=$name l=$l w=$w ng=$ng m=1 model=sg13_lv_nmos spiceprefix=X}"
-    label [expr {$x + 20}] [expr {$y - 30}] $d
-    label [expr {$x - 20}] $y $g 2
-    label [expr {$x + 20}] [expr {$y + 30}] $s
-    label [expr {$x + 20}] $y $b
-    note [expr {$x + 50}] [expr {$y - 60}] $why
-}
-
-# PMOS with labels on S G D B
-proc pmos {name x y w l ng s g d b why} {
-    emit "C {sg13g2_pr/sg13_lv_pmos.sym} $x $y 0 0 {name=$name l=$l w=$w ng=$ng m=1 model=sg13_lv_pmos spiceprefix=X}"
-    label [expr {$x + 20}] [expr {$y - 30}] $s
-    label [expr {$x - 20}] $y $g 2
-    label [expr {$x + 20}] [expr {$y + 30}] $d
-    label [expr {$x + 20}] $y $b
-    note [expr {$x + 50}] [expr {$y - 60}] $why
-}
-
-# Poly resistor (rppd or rhigh) between P and M
-proc resistor {model name x y w l p m why} {
-    emit "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name w=$w l=$l model=$model spiceprefix=X b=0 m=1 body=VSS}"
-    label $x [expr {$y - 30}] $p
-    label $x [expr {$y + 30}] $m
-    note [expr {$x + 20}] [expr {$y - 10}] $why
-}
-
-# Estimated wire load
-proc wire_load {name x y value net why} {
-    emit "C {sg13g2_pr/cap_cpara.sym} $x $y 0 0 {name=$name model=cparasitic C=$value spiceprefix=X}"
-    label $x [expr {$y - 30}] $net
-    label $x [expr {$y + 30}] VSS
-    note [expr {$x + 20}] [expr {$y - 10}] $why
-}
+source [file join [file dirname [info script]] schematic.tcl]
 
 # Resistor lengths of the constant-gm cells and the references
 set floor_l 21.8e-6
@@ -69,17 +19,7 @@ set degeneration_l 6e-6
 set divider_top 1
 set divider_bottom 10
 
-# Header
-emit "v {xschem version=3.4.7 file_version=1.2}"
-foreach kind {G K V S E} { emit "$kind {}" }
-emit "T {Written by bias_sch.tcl. Edit the script and run it again, not this file.} -400 -1300 0 0 0.3 0.3 {}"
-
-# Ports in subcircuit order
-set y -1200
-foreach net {IBIAS VCTRL ITAIL ICM ICG ICS ICMB VDD VSS} {
-    emit "C {devices/iopin.sym} -400 $y 0 0 {name=p_[string tolower $net] lab=$net}"
-    incr y 40
-}
+begin bias bias_sch.tcl {IBIAS VCTRL ITAIL ICM ICG ICS ICMB VDD VSS}
 
 # Reference mirror from IBIAS
 nmos MB0 200 -1000 4u 2u 2 IBIAS IBIAS VSS VSS "IBIAS diode, L 2 um for mirror accuracy"
@@ -171,5 +111,4 @@ wire_load C5 1000 1500 50f ICS ""
 wire_load C6 1200 1500 20f VA ""
 wire_load C7 1400 1500 20f PB ""
 
-close $out
-puts "bias.sch written with $labels labels"
+finish

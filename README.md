@@ -1,0 +1,85 @@
+# VGA: 1 to 2.5 GHz variable-gain amplifier on IHP SG13G2
+
+This is a variable-gain amplifier for a sub-3 GHz transceiver, built as hard IP from sg13_lv devices of the IHP SG13G2 PDK. One control voltage sets the gain over more than 12 dB at 2 GHz while the 50 ohm input and output stay matched. It runs from 1.08 to 1.32 V over -40 to 85 C.
+
+The gain is set by a single fully differential OTA in a static R-C feedback loop, after Zheng and Saavedra, "A Variable Gain Amplifier Using a Very-High Speed OTA" (Microwave and Optical Technology Letters 52, 2010), Section 2. Each side of the OTA returns its output to its own input through Zf = R + 1/(jwC), so the stage gain is 1 - gm_in·Zf = 1 - k. The whole control range keeps k above 1, so the stage stays inverting, its gain rises with the tail current and its phase never crosses the null. The OTA is a feedforward-regulated cascode: each cascode gate is driven from the opposite input device's drain through a capacitor (the paper's Figure 2).
+
+```
+ RFIN ─┤DC block├─ balun ══(C)══ OTA + Zf ══(C)══ combiner ─┤DC block├─ RFOUT
+                  CG + CS    cross-coupled cascode    follower, CD + CS
+                                  ▲ tail        ▲ load gates (CM amplifier)
+ VCTRL ─ bias: divider, steering pair, constant-gm cells ◄─ IBIAS
+```
+
+A common-gate plus common-source balun turns the input into a differential pair and sets the input match. The combiner sums the two OTA outputs into the 50 ohm output: a common-drain device from one side and, behind an NMOS follower, a common-source device from the other. The bias cell turns VCTRL into the OTA tail current between a floor and a full-scale current from two constant-gm cells, so k at both ends is a ratio of resistors and devices.
+
+## Ports
+
+| Pin | Use | Value |
+|---|---|---|
+| RFIN | RF input, 50 ohm, DC blocked | 1 to 2.5 GHz |
+| RFOUT | RF output, 50 ohm, DC blocked | 1 to 2.5 GHz |
+| VCTRL | gain control, 1.5 Mohm to an internal reference | 0.3 V (minimum gain) to 0.9 V (maximum gain); any level from 0 V to VDD keeps k above 1 |
+| IBIAS | reference current into the pin | 50 uA |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Results
+
+All figures come from the schematic (no layout is extracted yet), from `signoff run signoff/vga.toml` as `make test` runs it. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples.
+
+| Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|
+| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 13.2 dB | 12.9 dB | met |
+| Maximum gain at 2 GHz | >= 12 dB | 19.7 dB | 17.3 dB | met |
+| Gain control range at 2 GHz | >= 12 dB | 13.3 dB | 12.8 dB | met |
+| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.027 dB | 0.001 dB | met |
+| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 107 deg | 117 deg | open |
+| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 1.6 dB | 2.4 dB | met |
+| S11, 1 to 2.5 GHz, both gain ends | <= -9 dB | -10.3 dB | -10.0 dB | met |
+| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.1 dB | -10.4 dB | met |
+| Noise figure at 2 GHz, maximum gain | <= 8 dB | 6.7 dB | 7.9 dB | met |
+| Supply power at maximum gain (typical only) | <= 28 mW | 19.3 mW | | met |
+| Differential loop phase margin, five control voltages | >= 45 deg | 89 deg | 83 deg | met |
+| Common-mode loop phase margin, five control voltages | >= 45 deg | 70 deg | 66 deg | met |
+| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 172 ns | 268 ns | met |
+| Maximum gain, 20 mismatch samples | >= 12 dB | | 17.6 dB | met |
+| Gain control range, 20 mismatch samples | >= 12 dB | | 12.1 dB | met |
+| Model against transistors, gain at five control voltages | <= 0.5 dB | | | not built |
+| Output 1 dB compression (stretch, model) | >= -4 dBm | | | not built |
+| Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | | | not built |
+| OTA core area (stretch) | reported | | | not drawn |
+
+The project adds rows of its own in signoff/vga.toml:
+
+| Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|
+| Noise-figure method on a matched 3 dB pad, against 1 + T/290 K | within 0.02 dB | 0.000 dB | 0.000 dB | met |
+| Tail current after a 100 ns and a 20 us supply ramp, against the conducting operating point | <= 2% | 0.000% | 0.000% | met |
+| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | 0.031 V | -0.126 V | open |
+| OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.732 V | open |
+
+The pad check reads 3.09 dB at 27 C and 3.49 dB at 85 C. Open rows, each with its reason, are listed in signoff/pending, and doc/design_review.rst traces each review finding to its run.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed with the machine image, together with ngspice 45, xschem 3.4.7, Tcl 8.6, GNU make and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, so the design is not signed off yet.
+
+## Use
+
+`make sim` netlists the cells and runs the main job at the typical corner: the gain step of the function testbench and the 2 GHz gain at both control ends from the S-parameter testbench.
+
+`make test` builds everything from source, runs the unit tests of the measurement code, then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which installs what the flow uses and calls `make test`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/*.sch | leaf cells: balun, ota_core, ota_net, combiner and bias. All but the combiner are written by a Tcl script beside them (cells/*_sch.tcl over cells/schematic.tcl), and sign-off checks that the committed schematics equal the scripts' output |
+| cells/ota.spice, cells/vga.spice | hand-written levels above the leaf cells, with inter-block wire loads |
+| benches/ | ngspice testbenches, one for each figure group of the specification |
+| tools/ctrl_gain.tcl | the control-to-gain measurement: range, smallest step, phase span, slope and deviation from a straight line in dB |
+| tests/ | tests of the measurement code, with inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review |
+
+Every MOS device is simulated with junction areas and perimeters: the PDK's sg13_lv model computes them from w and ng when the instance leaves them out. Long nets carry estimated wire loads with the PDK's cparasitic element, which follows the capacitance corner.
