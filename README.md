@@ -19,7 +19,7 @@ A common-gate plus common-source balun turns the input into a differential pair 
 |---|---|---|
 | RFIN | RF input, 50 ohm, DC blocked | 1 to 2.5 GHz |
 | RFOUT | RF output, 50 ohm, DC blocked | 1 to 2.5 GHz |
-| VCTRL | gain control, 1.5 Mohm to an internal reference | 0.3 V (minimum gain) to 0.9 V (maximum gain); any level from 0 V to VDD keeps k above 1 |
+| VCTRL | gain control, 1.5 Mohm to an internal reference | 0.3 V (minimum gain) to 0.9 V (maximum gain); below 0.3 V the tail current stays at its floor, and up to VDD it rises at most 7% of its span above the 0.9 V value (bias cell DC sweep, schematic), so k stays above 1 |
 | IBIAS | reference current into the pin | 50 uA |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
