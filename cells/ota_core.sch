@@ -25,37 +25,37 @@ C {devices/lab_pin.sym} 20 -930 0 0 {name=l1 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 -900 2 0 {name=l2 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 -870 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -900 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {diode, 1/20 of tail} 50 -960 0 0 0.2 0.2 {}
+T {diode, 1/20 of the tail in width, 1/18 in current at full scale} 50 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -900 0 0 {name=M2 l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -930 0 0 {name=l5 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 380 -900 2 0 {name=l6 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 -870 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -900 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {tail, Vdsat below 0.12 V at 1.5 mA} 450 -960 0 0 0.2 0.2 {}
+T {tail, 1.38 mA at full scale, V_dsat 0.15 V at tt} 450 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -900 0 0 {name=M3 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -930 0 0 {name=l9 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 780 -900 2 0 {name=l10 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 820 -870 0 0 {name=l11 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 820 -900 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {gm 9.6 mS at 0.75 mA} 850 -960 0 0 0.2 0.2 {}
+T {gm 9.4 mS at 0.69 mA, k near 7} 850 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -900 0 0 {name=M4 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -930 0 0 {name=l13 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 1180 -900 2 0 {name=l14 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1220 -870 0 0 {name=l15 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 1220 -900 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {gm 9.6 mS at 0.75 mA} 1250 -960 0 0 0.2 0.2 {}
+T {gm 9.4 mS at 0.69 mA, k near 7} 1250 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=M5 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l17 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 780 -600 2 0 {name=l18 sig_type=std_logic lab=CGP}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l19 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {gm/Id 13 at 0.75 mA} 850 -660 0 0 0.2 0.2 {}
+T {gm/Id 13.6 at 0.69 mA} 850 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=M6 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l21 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1180 -600 2 0 {name=l22 sig_type=std_logic lab=CGN}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l23 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {gm/Id 13 at 0.75 mA} 1250 -660 0 0 0.2 0.2 {}
+T {gm/Id 13.6 at 0.69 mA} 1250 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M7 l=0.3u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 -300 2 0 {name=l26 sig_type=std_logic lab=LOAD}

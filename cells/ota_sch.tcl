@@ -7,14 +7,14 @@ source [file join [file dirname [info script]] schematic.tcl]
 begin ota_core ota_sch.tcl {INP INN OUTP OUTN XP XN CGP CGN CMS VINCM VCAS TAIL ICM VDD VSS}
 
 # Tail mirror
-nmos M1 0 -900 20u 0.5u 2 TAIL TAIL VSS VSS "diode, 1/20 of tail"
-nmos M2 400 -900 400u 0.5u 40 S TAIL VSS VSS "tail, Vdsat below 0.12 V at 1.5 mA"
+nmos M1 0 -900 20u 0.5u 2 TAIL TAIL VSS VSS "diode, 1/20 of the tail in width, 1/18 in current at full scale"
+nmos M2 400 -900 400u 0.5u 40 S TAIL VSS VSS "tail, 1.38 mA at full scale, V_dsat 0.15 V at tt"
 
 # Input and cascode pairs
-nmos M3 800 -900 80u 0.13u 20 XP INP S VSS "gm 9.6 mS at 0.75 mA"
-nmos M4 1200 -900 80u 0.13u 20 XN INN S VSS "gm 9.6 mS at 0.75 mA"
-nmos M5 800 -600 80u 0.13u 20 OUTN CGP XP VSS "gm/Id 13 at 0.75 mA"
-nmos M6 1200 -600 80u 0.13u 20 OUTP CGN XN VSS "gm/Id 13 at 0.75 mA"
+nmos M3 800 -900 80u 0.13u 20 XP INP S VSS "gm 9.4 mS at 0.69 mA, k near 7"
+nmos M4 1200 -900 80u 0.13u 20 XN INN S VSS "gm 9.4 mS at 0.69 mA, k near 7"
+nmos M5 800 -600 80u 0.13u 20 OUTN CGP XP VSS "gm/Id 13.6 at 0.69 mA"
+nmos M6 1200 -600 80u 0.13u 20 OUTP CGN XN VSS "gm/Id 13.6 at 0.69 mA"
 
 # PMOS loads
 pmos M7 800 -300 40u 0.3u 10 VDD LOAD OUTN VDD "long for ro above 5 Zf"
