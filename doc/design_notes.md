@@ -48,3 +48,15 @@ Each entry is a design failure met while building the amplifier, with its cause 
 | A per-device noise split put most of the OTA's noise on its bias generators | Adding a device's total and its partial noise vectors counted some terms twice, and the devices were looked up in a netlist of another revision | Only each device's total vector is summed; the loads and the input pair are the real terms |
 | The headroom row passed a device in triode: its smallest margin read 0.014 V at ss_hot while M24 had -0.126 V | ngspice's compose reads a negative value as a subtraction from the value before it, so the list it built held wrong numbers | The minimum taken one device at a time with if, and the row's run repeated (-0.126 V at ss_hot) |
 | At ss_cold, 12 of the ctrl bench's 25 operating points fail gmin and source stepping and converge only through ngspice's transient fallback | Not found yet. The gain table shows no point out of line, and the start-up state row shows the bias reaching its conducting state after a supply ramp at that corner | Open, printed as a note by sign-off |
+
+## Attempts on open rows
+
+These were tried on the schematic with `signoff sim signoff/vga.toml ctrl --corner tt` and the power testbench, and none was kept.
+
+| Row | Attempt | Result |
+|---|---|---|
+| phase_span (107 deg at tt) | PMOS loads narrowed from 40 um to 16 um | 101.5 deg with an earlier balun, no gain; the load drain capacitance is not the cause |
+| phase_span | Ideal -50 fF and -100 fF on both OTA outputs, +60 fF as a check | 103, 102 and 97.7 deg; the output node capacitance is not the cause either |
+| phase_span | Cascodes narrowed from 80 um to 40, 20 and 12 um at the same density | 97.3, 93.6 and 92.1 deg, but at 20 um the input pair and the VCAS source leave saturation at ss_hot. The transconductance lags 53 deg at 2 GHz at minimum gain against 17 deg at maximum, from the X nodes, and 1 - k near the null magnifies it |
+| ota_headroom | VCAS generator resized | At ss_hot, VCTRL 0.9 V the X node must sit at 0.437 V or more, which needs VCAS near 1.03 V, and the PMOS source can give 0.87 V with its 0.05 V margin. The NMOS stack does not fit 1.08 V, which is the plan's trigger for the folded stack |
+| ota_headroom | Wider or shorter PMOS loads to raise the CM amplifier's output level | Would lift F - 1 by about 0.4 (NF near 8.8 dB at ss_hot), not applied |
