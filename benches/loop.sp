@@ -16,7 +16,7 @@ cpin rfin 0 100f
 rl rfout 0 50
 cpout rfout 0 100f
 
-xvga rfin rfout vctrl ibias vdd 0 inpn innn cmsn inpc innc cmsc vga_open
+xvga rfin rfout vctrl ibias vdd 0 inpn innn cmsn inpc innc cmsc otap otan otap otan vga_open
 
 * Tian probes: series source from the network side to the core gate, and a
 * current into the core side; differential at INP/INN, common mode at CMS

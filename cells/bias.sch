@@ -8,12 +8,13 @@ T {Written by bias_sch.tcl. Edit the script and run it again, not this file.} -4
 C {devices/iopin.sym} -400 -1200 0 0 {name=p_ibias lab=IBIAS}
 C {devices/iopin.sym} -400 -1160 0 0 {name=p_vctrl lab=VCTRL}
 C {devices/iopin.sym} -400 -1120 0 0 {name=p_itail lab=ITAIL}
-C {devices/iopin.sym} -400 -1080 0 0 {name=p_icm lab=ICM}
-C {devices/iopin.sym} -400 -1040 0 0 {name=p_icg lab=ICG}
-C {devices/iopin.sym} -400 -1000 0 0 {name=p_ics lab=ICS}
-C {devices/iopin.sym} -400 -960 0 0 {name=p_icmb lab=ICMB}
-C {devices/iopin.sym} -400 -920 0 0 {name=p_vdd lab=VDD}
-C {devices/iopin.sym} -400 -880 0 0 {name=p_vss lab=VSS}
+C {devices/iopin.sym} -400 -1080 0 0 {name=p_icas lab=ICAS}
+C {devices/iopin.sym} -400 -1040 0 0 {name=p_icm lab=ICM}
+C {devices/iopin.sym} -400 -1000 0 0 {name=p_icg lab=ICG}
+C {devices/iopin.sym} -400 -960 0 0 {name=p_ics lab=ICS}
+C {devices/iopin.sym} -400 -920 0 0 {name=p_icmb lab=ICMB}
+C {devices/iopin.sym} -400 -880 0 0 {name=p_vdd lab=VDD}
+C {devices/iopin.sym} -400 -840 0 0 {name=p_vss lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1000 0 0 {name=MB0 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1030 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 180 -1000 2 0 {name=l2 sig_type=std_logic lab=IBIAS}
@@ -345,11 +346,11 @@ C {devices/lab_pin.sym} 220 1230 0 0 {name=l215 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l216 sig_type=std_logic lab=VSS}
 T {L 0.5 um for a low Vt, CS sits at 0.47 V} 250 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MSB l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1170 0 0 {name=l217 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 1170 0 0 {name=l217 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 480 1200 2 0 {name=l218 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 520 1230 0 0 {name=l219 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 520 1200 0 0 {name=l220 sig_type=std_logic lab=VSS}
-T {dump side, matches MSA} 550 1140 0 0 0.2 0.2 {}
+T {complement side, matches MSA} 550 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1200 0 0 {name=RSA w=1e-6 l=6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 700 1170 0 0 {name=l221 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 700 1230 0 0 {name=l222 sig_type=std_logic lab=CS}
@@ -369,24 +370,39 @@ C {devices/lab_pin.sym} 1380 1200 2 0 {name=l230 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 1420 1230 0 0 {name=l231 sig_type=std_logic lab=ITAIL}
 C {devices/lab_pin.sym} 1420 1200 0 0 {name=l232 sig_type=std_logic lab=VDD}
 T {ITAIL, twice MS1} 1450 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=MC1 l=2u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1170 0 0 {name=l233 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 1200 2 0 {name=l234 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1720 1230 0 0 {name=l235 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1720 1200 0 0 {name=l236 sig_type=std_logic lab=VDD}
+T {complement diode, matches MS1} 1750 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MC2 l=2u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l237 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 1200 2 0 {name=l238 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l239 sig_type=std_logic lab=ICAS}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l240 sig_type=std_logic lab=VDD}
+T {ICAS, full scale less ITAIL} 2050 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=l233 sig_type=std_logic lab=ITAIL}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=l241 sig_type=std_logic lab=ITAIL}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=l242 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 400 1470 0 0 {name=l235 sig_type=std_logic lab=ICM}
-C {devices/lab_pin.sym} 400 1530 0 0 {name=l236 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=l243 sig_type=std_logic lab=ICM}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=l244 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 600 1470 0 0 {name=l237 sig_type=std_logic lab=ICMB}
-C {devices/lab_pin.sym} 600 1530 0 0 {name=l238 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l245 sig_type=std_logic lab=ICMB}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=l246 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 800 1470 0 0 {name=l239 sig_type=std_logic lab=ICG}
-C {devices/lab_pin.sym} 800 1530 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=l247 sig_type=std_logic lab=ICG}
+C {devices/lab_pin.sym} 800 1530 0 0 {name=l248 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=C5 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1470 0 0 {name=l241 sig_type=std_logic lab=ICS}
-C {devices/lab_pin.sym} 1000 1530 0 0 {name=l242 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 1470 0 0 {name=l249 sig_type=std_logic lab=ICS}
+C {devices/lab_pin.sym} 1000 1530 0 0 {name=l250 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1470 0 0 {name=l243 sig_type=std_logic lab=VA}
-C {devices/lab_pin.sym} 1200 1530 0 0 {name=l244 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1200 1470 0 0 {name=l251 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l252 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1470 0 0 {name=l245 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1400 1530 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1400 1470 0 0 {name=l253 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1400 1530 0 0 {name=l254 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=C8 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1470 0 0 {name=l255 sig_type=std_logic lab=ICAS}
+C {devices/lab_pin.sym} 1600 1530 0 0 {name=l256 sig_type=std_logic lab=VSS}

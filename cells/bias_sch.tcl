@@ -19,7 +19,7 @@ set degeneration_l 6e-6
 set divider_top 1
 set divider_bottom 10
 
-begin bias bias_sch.tcl {IBIAS VCTRL ITAIL ICM ICG ICS ICMB VDD VSS}
+begin bias bias_sch.tcl {IBIAS VCTRL ITAIL ICAS ICM ICG ICS ICMB VDD VSS}
 
 # Reference mirror from IBIAS
 nmos MB0 200 -1000 4u 2u 2 IBIAS IBIAS VSS VSS "IBIAS diode, L 2 um for mirror accuracy"
@@ -96,11 +96,13 @@ for {set i 1} {$i < [llength $nodes]} {incr i} {
 
 # Steering pair and tail output
 nmos MSA 200 1200 $pair_w $pair_l $pair_ng PS VA SA VSS "L 0.5 um for a low Vt, CS sits at 0.47 V"
-nmos MSB 500 1200 $pair_w $pair_l $pair_ng VDD VMID SB VSS "dump side, matches MSA"
+nmos MSB 500 1200 $pair_w $pair_l $pair_ng PC VMID SB VSS "complement side, matches MSA"
 resistor rppd RSA 700 1200 1e-6 $degeneration_l SA CS "1.56 kohm, 50 mV at full steer"
 resistor rppd RSB 900 1200 1e-6 $degeneration_l SB CS ""
 pmos MS1 1100 1200 120u 2u 24 VDD PS PS VDD "summing diode, Vsg 0.42 V keeps MSA saturated near VCTRL 0.9 V"
 pmos MS2 1400 1200 240u 2u 48 VDD PS ITAIL VDD "ITAIL, twice MS1"
+pmos MC1 1700 1200 120u 2u 24 VDD PC PC VDD "complement diode, matches MS1"
+pmos MC2 2000 1200 240u 2u 48 VDD PC ICAS VDD "ICAS, full scale less ITAIL"
 
 # Wire loads
 wire_load C1 200 1500 50f ITAIL ""
@@ -110,5 +112,6 @@ wire_load C4 800 1500 50f ICG ""
 wire_load C5 1000 1500 50f ICS ""
 wire_load C6 1200 1500 20f VA ""
 wire_load C7 1400 1500 20f PB ""
+wire_load C8 1600 1500 50f ICAS ""
 
 finish

@@ -17,9 +17,10 @@ C {devices/iopin.sym} -400 -880 0 0 {name=p_cms lab=CMS}
 C {devices/iopin.sym} -400 -840 0 0 {name=p_vincm lab=VINCM}
 C {devices/iopin.sym} -400 -800 0 0 {name=p_vcas lab=VCAS}
 C {devices/iopin.sym} -400 -760 0 0 {name=p_tail lab=TAIL}
-C {devices/iopin.sym} -400 -720 0 0 {name=p_icm lab=ICM}
-C {devices/iopin.sym} -400 -680 0 0 {name=p_vdd lab=VDD}
-C {devices/iopin.sym} -400 -640 0 0 {name=p_vss lab=VSS}
+C {devices/iopin.sym} -400 -720 0 0 {name=p_icas lab=ICAS}
+C {devices/iopin.sym} -400 -680 0 0 {name=p_icm lab=ICM}
+C {devices/iopin.sym} -400 -640 0 0 {name=p_vdd lab=VDD}
+C {devices/iopin.sym} -400 -600 0 0 {name=p_vss lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=M1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -930 0 0 {name=l1 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 -900 2 0 {name=l2 sig_type=std_logic lab=TAIL}
@@ -146,45 +147,63 @@ C {devices/lab_pin.sym} 380 900 2 0 {name=l82 sig_type=std_logic lab=VOCM}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {sets 0.65 V} 450 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M29 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l85 sig_type=std_logic lab=ICAS}
+C {devices/lab_pin.sym} -20 1500 2 0 {name=l86 sig_type=std_logic lab=ICAS}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {diode, 1/10 of each sink} 50 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M30 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l89 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 380 1500 2 0 {name=l90 sig_type=std_logic lab=ICAS}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1500 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {full-scale current less the input device's, 0.6 mA at the floor} 450 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M31 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1470 0 0 {name=l93 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 780 1500 2 0 {name=l94 sig_type=std_logic lab=ICAS}
+C {devices/lab_pin.sym} 820 1530 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {full-scale current less the input device's, 0.6 mA at the floor} 850 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M22 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l85 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} -20 1200 2 0 {name=l86 sig_type=std_logic lab=ICM}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} -20 1200 2 0 {name=l98 sig_type=std_logic lab=ICM}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {25 uA tail, halves the CM loop bandwidth} 50 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=M23 l=0.26u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l89 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 380 1200 2 0 {name=l90 sig_type=std_logic lab=CMS}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l91 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 380 1200 2 0 {name=l102 sig_type=std_logic lab=CMS}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {CMS input, low Vgs} 450 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M24 l=0.26u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 0 {name=l93 sig_type=std_logic lab=LOAD}
-C {devices/lab_pin.sym} 780 1200 2 0 {name=l94 sig_type=std_logic lab=VOCM}
-C {devices/lab_pin.sym} 820 1230 0 0 {name=l95 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 820 1200 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l105 sig_type=std_logic lab=LOAD}
+C {devices/lab_pin.sym} 780 1200 2 0 {name=l106 sig_type=std_logic lab=VOCM}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l107 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {VOCM input, low Vgs} 850 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M25 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1170 0 0 {name=l97 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 1200 2 0 {name=l98 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 1220 1230 0 0 {name=l99 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 1220 1200 0 0 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 1200 2 0 {name=l110 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 sig_type=std_logic lab=VDD}
 T {mirror diode} 1250 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=M26 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1170 0 0 {name=l101 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 1200 2 0 {name=l102 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 1620 1230 0 0 {name=l103 sig_type=std_logic lab=LOAD}
-C {devices/lab_pin.sym} 1620 1200 0 0 {name=l104 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 1170 0 0 {name=l113 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 1200 2 0 {name=l114 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 1620 1230 0 0 {name=l115 sig_type=std_logic lab=LOAD}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l116 sig_type=std_logic lab=VDD}
 T {mirror output} 1650 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=M27 l=5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1170 0 0 {name=l105 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 1980 1200 2 0 {name=l106 sig_type=std_logic lab=LOAD}
-C {devices/lab_pin.sym} 2020 1230 0 0 {name=l107 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 2020 1200 0 0 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l117 sig_type=std_logic lab=CZ}
+C {devices/lab_pin.sym} 1980 1200 2 0 {name=l118 sig_type=std_logic lab=LOAD}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l119 sig_type=std_logic lab=CZ}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l120 sig_type=std_logic lab=VDD}
 T {MOS cap, dominant CM pole} 2050 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=M28 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1170 0 0 {name=l109 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2380 1200 2 0 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 1230 0 0 {name=l111 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 2420 1200 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 1170 0 0 {name=l121 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 1200 2 0 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 1230 0 0 {name=l123 sig_type=std_logic lab=CZ}
+C {devices/lab_pin.sym} 2420 1200 0 0 {name=l124 sig_type=std_logic lab=VDD}
 T {zero resistor, cancels the output CM pole} 2450 1140 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] schematic.tcl]
 
 # Core, transistors only
-begin ota_core ota_sch.tcl {INP INN OUTP OUTN XP XN CGP CGN CMS VINCM VCAS TAIL ICM VDD VSS}
+begin ota_core ota_sch.tcl {INP INN OUTP OUTN XP XN CGP CGN CMS VINCM VCAS TAIL ICAS ICM VDD VSS}
 
 # Tail mirror
 nmos M1 0 -900 20u 0.5u 2 TAIL TAIL VSS VSS "diode, 1/20 of the tail in width, 1/18 in current at full scale"
@@ -40,6 +40,11 @@ nmos M19 2000 600 3u 0.13u 1 VCAS VCAS XR VSS "one cascode finger at full-scale 
 # VOCM generator
 pmos M20 0 900 24u 0.5u 6 VDD PB VOCM VDD "half of PB current"
 nmos M21 400 900 0.5u 0.5u 1 VOCM VOCM VSS VSS "sets 0.65 V"
+
+# Cascode top-up sinks
+nmos M29 0 1500 5u 0.5u 1 ICAS ICAS VSS VSS "diode, 1/10 of each sink"
+nmos M30 400 1500 50u 0.5u 10 XP ICAS VSS VSS "full-scale current less the input device's, 0.6 mA at the floor"
+nmos M31 800 1500 50u 0.5u 10 XN ICAS VSS VSS "full-scale current less the input device's, 0.6 mA at the floor"
 
 # CM error amplifier
 nmos M22 0 1200 8u 0.5u 4 SA ICM VSS VSS "25 uA tail, halves the CM loop bandwidth"

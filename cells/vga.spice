@@ -1,12 +1,12 @@
 * VGA top level
 
-* vga_open brings the OTA's probe points out for the loop testbench; vga
-* joins them and is the product.
-.subckt vga_open RFIN RFOUT VCTRL IBIAS VDD VSS INPN INNN CMSN INPC INNC CMSC
+* vga_open brings the OTA's probe points out for the loop and ota_k
+* testbenches; vga joins them and is the product.
+.subckt vga_open RFIN RFOUT VCTRL IBIAS VDD VSS INPN INNN CMSN INPC INNC CMSC OTAP OTAN OTAPC OTANC
 xbalun RFIN BALP BALN ICG ICS VDD VSS balun
-xota BALP BALN OTAP OTAN ITAIL ICM VDD VSS INPN INNN CMSN INPC INNC CMSC ota_open
+xota BALP BALN OTAP OTAN ITAIL ICAS ICM VDD VSS INPN INNN CMSN INPC INNC CMSC OTAPC OTANC ota_open
 xcomb OTAP OTAN RFOUT ICMB VDD VSS combiner
-xbias IBIAS VCTRL ITAIL ICM ICG ICS ICMB VDD VSS bias
+xbias IBIAS VCTRL ITAIL ICAS ICM ICG ICS ICMB VDD VSS bias
 
 * estimated wire loads between blocks
 xwbalp BALP VSS cparasitic C=25f
@@ -14,6 +14,7 @@ xwbaln BALN VSS cparasitic C=25f
 xwotap OTAP VSS cparasitic C=20f
 xwotan OTAN VSS cparasitic C=20f
 xwitail ITAIL VSS cparasitic C=30f
+xwicas ICAS VSS cparasitic C=30f
 xwicm ICM VSS cparasitic C=30f
 xwicg ICG VSS cparasitic C=30f
 xwics ICS VSS cparasitic C=30f
@@ -22,5 +23,5 @@ xwvctrl VCTRL VSS cparasitic C=20f
 .ends
 
 .subckt vga RFIN RFOUT VCTRL IBIAS VDD VSS
-xopen RFIN RFOUT VCTRL IBIAS VDD VSS INP INN CMS INP INN CMS vga_open
+xopen RFIN RFOUT VCTRL IBIAS VDD VSS INP INN CMS INP INN CMS OTAP OTAN OTAP OTAN vga_open
 .ends
