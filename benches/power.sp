@@ -30,19 +30,19 @@ meas tran vcm_outn avg v(xvga.otan) from=1.5u to=2u
 let ota_vcm = (vcm_out + vcm_outn)/2
 print vctrl_now pdc_mw ota_vcm
 
-* OTA device margins, V_DS - V_dsat, at the operating point; M27 is the
-* compensation capacitor and M28 its series resistor, which works in triode
+* OTA device margins, V_DS - V_dsat, at the operating point; M39 is the
+* compensation capacitor and M40 its series resistor, which works in triode
 * on purpose
 op
 let margin_min = 1
-foreach device m1 m2 m3 m4 m5 m6 m9 m10 m13 m15 m16 m17 m19 m21 m22 m23 m24 m29 m30 m31
+foreach device m1 m2 m3 m4 m7 m8 m9 m10 m11 m12 m13 m14 m15 m16 m19 m20 m23 m24 m25 m26 m29 m32 m37 m38
   let margin = abs(@n.xvga.xopen.xota.xcore.x{$device}.nsg13_lv_nmos[vds]) - abs(@n.xvga.xopen.xota.xcore.x{$device}.nsg13_lv_nmos[vdss])
   echo "margin_$device = $&margin"
   if margin < margin_min
     let margin_min = margin
   end
 end
-foreach device m7 m8 m11 m12 m14 m18 m20 m25 m26
+foreach device m5 m6 m17 m18 m21 m22 m27 m28 m30 m31 m33 m34 m35 m36
   let margin = abs(@n.xvga.xopen.xota.xcore.x{$device}.nsg13_lv_pmos[vds]) - abs(@n.xvga.xopen.xota.xcore.x{$device}.nsg13_lv_pmos[vdss])
   echo "margin_$device = $&margin"
   if margin < margin_min

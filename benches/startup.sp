@@ -22,14 +22,15 @@ cpout rfout 0 100f
 xvga rfin rfout vctrl ibias vdd 0 vga
 
 .control
-* conducting state with the supply already up
+* conducting state with the supply already up; the OTA tail is 10 times
+* ITF (floor) plus about 27 times ITAIL (steered part)
 op
-let itail_op = abs(@n.xvga.xopen.xbias.xms2.nsg13_lv_pmos[ids])
+let itail_op = 10*abs(@n.xvga.xopen.xbias.xmf11.nsg13_lv_pmos[ids]) + 26.7*abs(@n.xvga.xopen.xbias.xms2.nsg13_lv_pmos[ids])
 
-* start from zero on every node; ITAIL sets the OTA tail at 20x
-save v(vdd) @n.xvga.xopen.xbias.xms2.nsg13_lv_pmos[ids]
+* start from zero on every node
+save v(vdd) @n.xvga.xopen.xbias.xms2.nsg13_lv_pmos[ids] @n.xvga.xopen.xbias.xmf11.nsg13_lv_pmos[ids]
 tran 1n $&tstop 0 1n uic
-let itail = abs(@n.xvga.xopen.xbias.xms2.nsg13_lv_pmos[ids])
+let itail = 10*abs(@n.xvga.xopen.xbias.xmf11.nsg13_lv_pmos[ids]) + 26.7*abs(@n.xvga.xopen.xbias.xms2.nsg13_lv_pmos[ids])
 let itail_final = itail[length(itail) - 1]
 let vdd_90 = 0.9*v(vdd)[length(itail) - 1]
 meas tran t_supply when v(vdd)=$&vdd_90 rise=1

@@ -8,13 +8,14 @@ T {Written by bias_sch.tcl. Edit the script and run it again, not this file.} -4
 C {devices/iopin.sym} -400 -1200 0 0 {name=p_ibias lab=IBIAS}
 C {devices/iopin.sym} -400 -1160 0 0 {name=p_vctrl lab=VCTRL}
 C {devices/iopin.sym} -400 -1120 0 0 {name=p_itail lab=ITAIL}
-C {devices/iopin.sym} -400 -1080 0 0 {name=p_icas lab=ICAS}
-C {devices/iopin.sym} -400 -1040 0 0 {name=p_icm lab=ICM}
-C {devices/iopin.sym} -400 -1000 0 0 {name=p_icg lab=ICG}
-C {devices/iopin.sym} -400 -960 0 0 {name=p_ics lab=ICS}
-C {devices/iopin.sym} -400 -920 0 0 {name=p_icmb lab=ICMB}
-C {devices/iopin.sym} -400 -880 0 0 {name=p_vdd lab=VDD}
-C {devices/iopin.sym} -400 -840 0 0 {name=p_vss lab=VSS}
+C {devices/iopin.sym} -400 -1080 0 0 {name=p_itf lab=ITF}
+C {devices/iopin.sym} -400 -1040 0 0 {name=p_icas lab=ICAS}
+C {devices/iopin.sym} -400 -1000 0 0 {name=p_icm lab=ICM}
+C {devices/iopin.sym} -400 -960 0 0 {name=p_icg lab=ICG}
+C {devices/iopin.sym} -400 -920 0 0 {name=p_ics lab=ICS}
+C {devices/iopin.sym} -400 -880 0 0 {name=p_icmb lab=ICMB}
+C {devices/iopin.sym} -400 -840 0 0 {name=p_vdd lab=VDD}
+C {devices/iopin.sym} -400 -800 0 0 {name=p_vss lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1000 0 0 {name=MB0 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1030 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 180 -1000 2 0 {name=l2 sig_type=std_logic lab=IBIAS}
@@ -255,12 +256,12 @@ C {devices/lab_pin.sym} 1080 300 2 0 {name=l156 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l157 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l158 sig_type=std_logic lab=VSS}
 T {takes floor out of ND} 1150 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MF8 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 270 0 0 {name=l159 sig_type=std_logic lab=PS}
-C {devices/lab_pin.sym} 1380 300 2 0 {name=l160 sig_type=std_logic lab=NC}
-C {devices/lab_pin.sym} 1420 330 0 0 {name=l161 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l162 sig_type=std_logic lab=VSS}
-T {floor into summing node} 1450 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MF11 l=2u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 0 {name=l159 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 600 2 0 {name=l160 sig_type=std_logic lab=PF}
+C {devices/lab_pin.sym} 2020 630 0 0 {name=l161 sig_type=std_logic lab=ITF}
+C {devices/lab_pin.sym} 2020 600 0 0 {name=l162 sig_type=std_logic lab=VDD}
+T {ITF, 4.5 times the floor cell, feeds the OTA floor tail} 2050 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MD1 l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l163 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 1680 300 2 0 {name=l164 sig_type=std_logic lab=ND}
@@ -406,3 +407,6 @@ C {devices/lab_pin.sym} 1400 1530 0 0 {name=l254 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=C8 model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1470 0 0 {name=l255 sig_type=std_logic lab=ICAS}
 C {devices/lab_pin.sym} 1600 1530 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 1500 0 0 {name=C9 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1470 0 0 {name=l257 sig_type=std_logic lab=ITF}
+C {devices/lab_pin.sym} 1800 1530 0 0 {name=l258 sig_type=std_logic lab=VSS}

@@ -19,7 +19,7 @@ set degeneration_l 6e-6
 set divider_top 1
 set divider_bottom 10
 
-begin bias bias_sch.tcl {IBIAS VCTRL ITAIL ICAS ICM ICG ICS ICMB VDD VSS}
+begin bias bias_sch.tcl {IBIAS VCTRL ITAIL ITF ICAS ICM ICG ICS ICMB VDD VSS}
 
 # Reference mirror from IBIAS
 nmos MB0 200 -1000 4u 2u 2 IBIAS IBIAS VSS VSS "IBIAS diode, L 2 um for mirror accuracy"
@@ -71,7 +71,7 @@ pmos MH5 200 300 30u 2u 6 VDD PH ND VDD "full-scale copy into ND, 36 uA"
 pmos MF5 500 300 4u 2u 2 VDD PF NC VDD "floor copy, 4.2 uA"
 nmos MF6 800 300 0.5u 2u 1 NC NC VSS VSS "floor copy diode, gm/Id 6 for matching"
 nmos MF7 1100 300 0.5u 2u 1 ND NC VSS VSS "takes floor out of ND"
-nmos MF8 1400 300 0.5u 2u 1 PS NC VSS VSS "floor into summing node"
+pmos MF11 2000 600 18u 2u 9 VDD PF ITF VDD "ITF, 4.5 times the floor cell, feeds the OTA floor tail"
 nmos MD1 1700 300 32u 4u 8 ND ND VSS VSS "difference diode, 32 uA, L 4 um for output resistance"
 nmos MD2 2000 300 32u 4u 8 CS ND VSS VSS "steering tail, Vds 0.29 V at VCTRL 0.6 V"
 
@@ -113,5 +113,6 @@ wire_load C5 1000 1500 50f ICS ""
 wire_load C6 1200 1500 20f VA ""
 wire_load C7 1400 1500 20f PB ""
 wire_load C8 1600 1500 50f ICAS ""
+wire_load C9 1800 1500 50f ITF ""
 
 finish

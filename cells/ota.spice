@@ -2,9 +2,9 @@
 
 * ota_open brings out both sides of the loop-gain probe points (INP, INN,
 * CMS) and of the core outputs; ota joins them.
-.subckt ota_open BP BN OUTP OUTN TAIL ICAS ICM VDD VSS INPN INNN CMSN INPC INNC CMSC OUTPC OUTNC
+.subckt ota_open BP BN OUTP OUTN TAIL TAILF ICAS ICM VDD VSS INPN INNN CMSN INPC INNC CMSC OUTPC OUTNC
 xnet BP BN INPN INNN OUTP OUTN XP XN CGP CGN CMSN VINCM VCAS VSS ota_net
-xcore INPC INNC OUTPC OUTNC XP XN CGP CGN CMSC VINCM VCAS TAIL ICAS ICM VDD VSS ota_core
+xcore INPC INNC OUTPC OUTNC XP XN CGP CGN CMSC VINCM VCAS TAIL TAILF ICAS ICM VDD VSS ota_core
 
 * wire loads between core and network
 xwoutp OUTP VSS cparasitic C=10f
@@ -18,6 +18,6 @@ xwcgn CGN VSS cparasitic C=5f
 xwcms CMSC VSS cparasitic C=5f
 .ends
 
-.subckt ota BP BN OUTP OUTN TAIL ICAS ICM VDD VSS
-xopen BP BN OUTP OUTN TAIL ICAS ICM VDD VSS INP INN CMS INP INN CMS OUTP OUTN ota_open
+.subckt ota BP BN OUTP OUTN TAIL TAILF ICAS ICM VDD VSS
+xopen BP BN OUTP OUTN TAIL TAILF ICAS ICM VDD VSS INP INN CMS INP INN CMS OUTP OUTN ota_open
 .ends

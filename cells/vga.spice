@@ -4,9 +4,9 @@
 * testbenches; vga joins them and is the product.
 .subckt vga_open RFIN RFOUT VCTRL IBIAS VDD VSS INPN INNN CMSN INPC INNC CMSC OTAP OTAN OTAPC OTANC
 xbalun RFIN BALP BALN ICG ICS VDD VSS balun
-xota BALP BALN OTAP OTAN ITAIL ICAS ICM VDD VSS INPN INNN CMSN INPC INNC CMSC OTAPC OTANC ota_open
+xota BALP BALN OTAP OTAN ITAIL ITF ICAS ICM VDD VSS INPN INNN CMSN INPC INNC CMSC OTAPC OTANC ota_open
 xcomb OTAP OTAN RFOUT ICMB VDD VSS combiner
-xbias IBIAS VCTRL ITAIL ICAS ICM ICG ICS ICMB VDD VSS bias
+xbias IBIAS VCTRL ITAIL ITF ICAS ICM ICG ICS ICMB VDD VSS bias
 
 * estimated wire loads between blocks
 xwbalp BALP VSS cparasitic C=25f
@@ -15,6 +15,7 @@ xwotap OTAP VSS cparasitic C=20f
 xwotan OTAN VSS cparasitic C=20f
 xwitail ITAIL VSS cparasitic C=30f
 xwicas ICAS VSS cparasitic C=30f
+xwitf ITF VSS cparasitic C=30f
 xwicm ICM VSS cparasitic C=30f
 xwicg ICG VSS cparasitic C=30f
 xwics ICS VSS cparasitic C=30f
