@@ -19,6 +19,32 @@ set degeneration_l 6e-6
 set divider_top 1
 set divider_bottom 10
 
+# Constant-gm cell on its own row
+# Letter names the devices (MF1, RF, MFK) and the nodes (NF, PF, SF, KF).
+proc constant_gm {letter y resistor_l sizes} {
+    dict with sizes {}
+    set M M$letter
+    set N N$letter
+    set P P$letter
+    set K K$letter
+
+    # Input finger, 1:4 replica and cascodes
+    nmos ${M}1 200 $y {*}$finger ${N}1 $N VSS VSS $finger_why
+    nmos ${M}2 500 $y {*}$replica ${P}2 $N S$letter VSS "four fingers of the replica, K = 4"
+    nmos ${M}C1 800 $y {*}$cascode $N $N ${N}1 VSS "L 0.5 um puts Vt 0.15 V under ${M}1, leaves ${M}1 $finger_vds V Vds"
+    nmos ${M}C2 1100 $y {*}$cascode $P $N ${P}2 VSS "matches ${M}C1, ${M}2 Vds follows ${M}1"
+    resistor rppd R$letter 1400 $y 0.5e-6 $resistor_l S$letter VSS $resistor_why
+
+    # PMOS top pair
+    pmos ${M}3 1700 $y {*}$top VDD $P $P VDD "cell top, $top_ua uA"
+    pmos ${M}4 2000 $y {*}$top VDD $P $N VDD "cell top, $top_ua uA"
+
+    # Start-up kick
+    nmos ${M}K 2300 $y {*}$finger $K $N VSS VSS "senses $N, tracks ${M}1"
+    pmos ${M}U 2600 $y 0.5u 2u 1 VDD PB $K VDD "weak pull-up, 0.8 uA"
+    nmos ${M}S 2900 $y 1u 0.13u 1 $P $K VSS VSS "kick, 20 pA once running"
+}
+
 begin bias bias_sch.tcl {IBIAS VCTRL ITAIL ITF ICAS ICM ICG ICS ICMB VDD VSS}
 
 # Reference mirror from IBIAS
@@ -28,41 +54,24 @@ pmos MP0 800 -1000 20u 2u 4 VDD PB PB VDD "PMOS reference, 25 uA"
 pmos MP1 1100 -1000 40u 2u 8 VDD PB ICM VDD "ICM 50 uA, twice MP0"
 pmos MP2 1400 -1000 40u 2u 8 VDD PB ICMB VDD "ICMB 50 uA, twice MP0"
 
-# Floor constant-gm cell
-nmos MF1 200 -600 4u 0.13u 1 NF1 NF VSS VSS "one OTA input finger at the floor, 4.2 uA, gm/Id 22"
-nmos MF2 500 -600 16u 0.13u 4 PF2 NF SF VSS "four fingers of the replica, K = 4"
-nmos MFC1 800 -600 16u 0.5u 4 NF NF NF1 VSS "L 0.5 um puts Vt 0.15 V under MF1, leaves MF1 0.16 V Vds"
-nmos MFC2 1100 -600 16u 0.5u 4 PF NF PF2 VSS "matches MFC1, MF2 Vds follows MF1"
-resistor rppd RF 1400 -600 0.5e-6 $floor_l SF VSS "sets the floor gm, 11 kohm"
-pmos MF3 1700 -600 4u 2u 2 VDD PF PF VDD "cell top, 4.2 uA"
-pmos MF4 2000 -600 4u 2u 2 VDD PF NF VDD "cell top, 4.2 uA"
-nmos MFK 2300 -600 4u 0.13u 1 KF NF VSS VSS "senses NF, tracks MF1"
-pmos MFU 2600 -600 0.5u 2u 1 VDD PB KF VDD "weak pull-up, 0.8 uA"
-nmos MFS 2900 -600 1u 0.13u 1 PF KF VSS VSS "kick, 20 pA once running"
+# Constant-gm cells
+constant_gm F -600 $floor_l {
+    finger {4u 0.13u 1} replica {16u 0.13u 4} cascode {16u 0.5u 4} top {4u 2u 2}
+    finger_why "one OTA input finger at the floor, 4.2 uA, gm/Id 22"
+    finger_vds 0.16 resistor_why "sets the floor gm, 11 kohm" top_ua 4.2
+}
+constant_gm H -300 $full_l {
+    finger {4u 0.13u 1} replica {16u 0.13u 4} cascode {20u 0.5u 4} top {30u 2u 6}
+    finger_why "one OTA input finger at full scale, 36 uA, gm/Id 13.5"
+    finger_vds 0.20 resistor_why "sets the full-scale gm, 1.8 kohm" top_ua 36
+}
+constant_gm G 0 $balun_l {
+    finger {1u 0.13u 1} replica {4u 0.13u 4} cascode {10u 0.5u 2} top {20u 2u 4}
+    finger_why "balun CG density, 25 uA/um"
+    finger_vds 0.29 resistor_why "sets the balun gm, 3.8 kohm" top_ua 25.6
+}
 
-# Full-scale constant-gm cell
-nmos MH1 200 -300 4u 0.13u 1 NH1 NH VSS VSS "one OTA input finger at full scale, 36 uA, gm/Id 13.5"
-nmos MH2 500 -300 16u 0.13u 4 PH2 NH SH VSS "four fingers of the replica, K = 4"
-nmos MHC1 800 -300 20u 0.5u 4 NH NH NH1 VSS "L 0.5 um puts Vt 0.15 V under MH1, leaves MH1 0.20 V Vds"
-nmos MHC2 1100 -300 20u 0.5u 4 PH NH PH2 VSS "matches MHC1, MH2 Vds follows MH1"
-resistor rppd RH 1400 -300 0.5e-6 $full_l SH VSS "sets the full-scale gm, 1.8 kohm"
-pmos MH3 1700 -300 30u 2u 6 VDD PH PH VDD "cell top, 36 uA"
-pmos MH4 2000 -300 30u 2u 6 VDD PH NH VDD "cell top, 36 uA"
-nmos MHK 2300 -300 4u 0.13u 1 KH NH VSS VSS "senses NH, tracks MH1"
-pmos MHU 2600 -300 0.5u 2u 1 VDD PB KH VDD "weak pull-up, 0.8 uA"
-nmos MHS 2900 -300 1u 0.13u 1 PH KH VSS VSS "kick, 20 pA once running"
-
-# Balun constant-gm cell
-nmos MG1 200 0 1u 0.13u 1 NG1 NG VSS VSS "balun CG density, 25 uA/um"
-nmos MG2 500 0 4u 0.13u 4 PG2 NG SG VSS "four fingers of the replica, K = 4"
-nmos MGC1 800 0 10u 0.5u 2 NG NG NG1 VSS "L 0.5 um puts Vt 0.15 V under MG1, leaves MG1 0.29 V Vds"
-nmos MGC2 1100 0 10u 0.5u 2 PG NG PG2 VSS "matches MGC1, MG2 Vds follows MG1"
-resistor rppd RG 1400 0 0.5e-6 $balun_l SG VSS "sets the balun gm, 3.8 kohm"
-pmos MG3 1700 0 20u 2u 4 VDD PG PG VDD "cell top, 25.6 uA"
-pmos MG4 2000 0 20u 2u 4 VDD PG NG VDD "cell top, 25.6 uA"
-nmos MGK 2300 0 1u 0.13u 1 KG NG VSS VSS "senses NG, tracks MG1"
-pmos MGU 2600 0 0.5u 2u 1 VDD PB KG VDD "weak pull-up, 0.8 uA"
-nmos MGS 2900 0 1u 0.13u 1 PG KG VSS VSS "kick, 20 pA once running"
+# Balun bias outputs
 pmos MG5 3200 0 40u 2u 8 VDD PG ICG VDD "ICG 51 uA, twice the cell"
 pmos MG6 3500 0 40u 2u 8 VDD PG ICS VDD "ICS 51 uA, twice the cell"
 
@@ -105,14 +114,10 @@ pmos MC1 1700 1200 120u 2u 24 VDD PC PC VDD "complement diode, matches MS1"
 pmos MC2 2000 1200 240u 2u 48 VDD PC ICAS VDD "ICAS, full scale less ITAIL"
 
 # Wire loads
-wire_load C1 200 1500 50f ITAIL ""
-wire_load C2 400 1500 50f ICM ""
-wire_load C3 600 1500 50f ICMB ""
-wire_load C4 800 1500 50f ICG ""
-wire_load C5 1000 1500 50f ICS ""
-wire_load C6 1200 1500 20f VA ""
-wire_load C7 1400 1500 20f PB ""
-wire_load C8 1600 1500 50f ICAS ""
-wire_load C9 1800 1500 50f ITF ""
+set i 0
+foreach {net value} {ITAIL 50f ICM 50f ICMB 50f ICG 50f ICS 50f VA 20f PB 20f ICAS 50f ITF 50f} {
+    incr i
+    wire_load C$i [expr {200 * $i}] 1500 $value $net ""
+}
 
 finish
