@@ -102,23 +102,23 @@ C {devices/lab_pin.sym} 1920 -630 0 0 {name=l53 sig_type=std_logic lab=CASN}
 C {devices/lab_pin.sym} 1880 -600 2 0 {name=l54 sig_type=std_logic lab=GCS}
 C {devices/lab_pin.sym} 1920 -570 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 -600 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {gm/Id 12.7 at 2.5 mA, 36 fingers of 6 um, halves its noise term} 1950 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -600 0 0 {name=M5 l=0.13u w=320u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {40 mS at 3.5 mA, tt; its noise is the balun's largest term} 1950 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -600 0 0 {name=M5 l=0.13u w=560u ng=70 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -630 0 0 {name=l57 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 2580 -600 2 0 {name=l58 sig_type=std_logic lab=ICG}
 C {devices/lab_pin.sym} 2620 -570 0 0 {name=l59 sig_type=std_logic lab=CASN}
 C {devices/lab_pin.sym} 2620 -600 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {cascode, 40 fingers of 8 um, low Vgs keeps M2 out of triode} 2650 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 -800 0 0 {name=RB2 w=10e-6 l=7.4e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {cascode, low Vgs leaves M2 0.04 V above V_dsat at ss_hot} 2650 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 -800 0 0 {name=RB2 w=10e-6 l=6.4e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1920 -830 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 -770 0 0 {name=l62 sig_type=std_logic lab=OUTN}
-T {200 ohm, gm_cs R_b2 matches gm_cg R_b1} 1940 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -600 0 0 {name=M4 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {170 ohm, gm_cs R_b2 matches gm_cg R_b1} 1940 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -600 0 0 {name=M4 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -630 0 0 {name=l63 sig_type=std_logic lab=CASR}
 C {devices/lab_pin.sym} 2280 -600 2 0 {name=l64 sig_type=std_logic lab=ICS}
 C {devices/lab_pin.sym} 2320 -570 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -600 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {1/45 of M2} 2350 -660 0 0 0.2 0.2 {}
+T {1/60 of M2} 2350 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -600 0 0 {name=M6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -630 0 0 {name=l67 sig_type=std_logic lab=ICS}
 C {devices/lab_pin.sym} 2880 -600 2 0 {name=l68 sig_type=std_logic lab=ICG}

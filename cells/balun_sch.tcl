@@ -32,10 +32,10 @@ for {set i 1} {$i <= 3} {incr i} {
     mim C[expr {$i + 5}] [expr {1500 + 160 * $i}] -1000 45e-6 SRC GCS [expr {$i == 1 ? "9.1 pF against the gate load, 0.25 dB loss" : ""}]
 }
 resistor rhigh RG 1700 -800 1e-6 15e-6 ICS GCS "20 kohm, bias feed"
-nmos M2 1900 -600 216u 0.13u 36 CASN GCS VSS VSS "gm/Id 12.7 at 2.5 mA, 36 fingers of 6 um, halves its noise term"
-nmos M5 2600 -600 320u 0.13u 40 OUTN ICG CASN VSS "cascode, 40 fingers of 8 um, low Vgs keeps M2 out of triode"
-resistor rppd RB2 1920 -800 10e-6 7.4e-6 VDD OUTN "200 ohm, gm_cs R_b2 matches gm_cg R_b1"
-nmos M4 2300 -600 4.8u 0.13u 1 CASR ICS VSS VSS "1/45 of M2"
+nmos M2 1900 -600 216u 0.13u 36 CASN GCS VSS VSS "40 mS at 3.5 mA, tt; its noise is the balun's largest term"
+nmos M5 2600 -600 560u 0.13u 70 OUTN ICG CASN VSS "cascode, low Vgs leaves M2 0.04 V above V_dsat at ss_hot"
+resistor rppd RB2 1920 -800 10e-6 6.4e-6 VDD OUTN "170 ohm, gm_cs R_b2 matches gm_cg R_b1"
+nmos M4 2300 -600 3.6u 0.13u 1 CASR ICS VSS VSS "1/60 of M2"
 nmos M6 2900 -600 8u 0.13u 1 ICS ICG CASR VSS "one finger of M5, holds M4 at the Vds of M2"
 
 # Wire loads
