@@ -80,6 +80,8 @@ pmos MH5 200 300 30u 2u 6 VDD PH ND VDD "full-scale copy into ND, 36 uA"
 pmos MF5 500 300 4u 2u 2 VDD PF NC VDD "floor copy, 4.2 uA"
 nmos MF6 800 300 0.5u 2u 1 NC NC VSS VSS "floor copy diode, gm/Id 6 for matching"
 nmos MF7 1100 300 0.5u 2u 1 ND NC VSS VSS "takes floor out of ND"
+nmos MF8 1400 300 0.5u 16u 1 PS NC VSS VSS "pedestal, keeps the steered mirrors out of cut-off"
+nmos MF12 2300 300 0.5u 8u 1 PC NC VSS VSS "pedestal on the complement side"
 pmos MF11 2000 600 18u 2u 9 VDD PF ITF VDD "ITF, 4.5 times the floor cell, feeds the OTA floor tail"
 nmos MD1 1700 300 32u 4u 8 ND ND VSS VSS "difference diode, 32 uA, L 4 um for output resistance"
 nmos MD2 2000 300 32u 4u 8 CS ND VSS VSS "steering tail, Vds 0.29 V at VCTRL 0.6 V"
@@ -108,10 +110,10 @@ nmos MSA 200 1200 $pair_w $pair_l $pair_ng PS VA SA VSS "L 0.5 um for a low Vt, 
 nmos MSB 500 1200 $pair_w $pair_l $pair_ng PC VMID SB VSS "complement side, matches MSA"
 resistor rppd RSA 700 1200 1e-6 $degeneration_l SA CS "1.56 kohm, 50 mV at full steer"
 resistor rppd RSB 900 1200 1e-6 $degeneration_l SB CS ""
-pmos MS1 1100 1200 120u 2u 24 VDD PS PS VDD "summing diode, Vsg 0.42 V keeps MSA saturated near VCTRL 0.9 V"
-pmos MS2 1400 1200 240u 2u 48 VDD PS ITAIL VDD "ITAIL, twice MS1"
-pmos MC1 1700 1200 120u 2u 24 VDD PC PC VDD "complement diode, matches MS1"
-pmos MC2 2000 1200 240u 2u 48 VDD PC ICAS VDD "ICAS, full scale less ITAIL"
+pmos MS1 1100 1200 30u 0.5u 6 VDD PS PS VDD "summing diode, L 0.5 um so the mirror turns on within 10 ns"
+pmos MS2 1400 1200 60u 0.5u 12 VDD PS ITAIL VDD "ITAIL, twice MS1"
+pmos MC1 1700 1200 30u 0.5u 6 VDD PC PC VDD "complement diode, matches MS1"
+pmos MC2 2000 1200 60u 0.5u 12 VDD PC ICAS VDD "ICAS, full scale less ITAIL"
 
 # Wire loads
 set i 0

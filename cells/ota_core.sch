@@ -247,12 +247,12 @@ C {sg13g2_pr/rhigh.sym} 1200 1200 0 0 {name=R6 w=0.5e-6 l=4e-6 model=rhigh spice
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=l145 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 1200 1230 0 0 {name=l146 sig_type=std_logic lab=VSS}
 T {halves the sensed common mode for the PMOS pair} 1220 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M34 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M34 l=0.5u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l147 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 1500 2 0 {name=l148 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l149 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l150 sig_type=std_logic lab=VDD}
-T {25 uA tail} 50 1440 0 0 0.2 0.2 {}
+T {100 uA tail, CM loop fast enough for a gain step} 50 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M35 l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l151 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 380 1500 2 0 {name=l152 sig_type=std_logic lab=CMS}
@@ -277,12 +277,12 @@ C {devices/lab_pin.sym} 1580 1500 2 0 {name=l164 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l165 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l166 sig_type=std_logic lab=VSS}
 T {mirror output} 1650 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M39 l=5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M39 l=5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l167 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 1980 1500 2 0 {name=l168 sig_type=std_logic lab=LOAD}
 C {devices/lab_pin.sym} 2020 1530 0 0 {name=l169 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l170 sig_type=std_logic lab=VDD}
-T {MOS cap, dominant CM pole} 2050 1440 0 0 0.2 0.2 {}
+T {MOS cap, dominant CM pole, 70 deg or more} 2050 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=M40 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1470 0 0 {name=l171 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 1500 2 0 {name=l172 sig_type=std_logic lab=VSS}

@@ -61,12 +61,12 @@ resistor rhigh R4 0 1200 0.5e-6 24.5e-6 VDD VOCM "VOCM 0.31 VDD, the sense ratio
 resistor rhigh R5 400 1200 0.5e-6 11.2e-6 VOCM VSS ""
 mim C1 800 1200 10e-6 VOCM VSS "reference decoupling"
 resistor rhigh R6 1200 1200 0.5e-6 4e-6 CMS VSS "halves the sensed common mode for the PMOS pair"
-pmos M34 0 1500 64u 0.5u 16 VDD PB SA VDD "25 uA tail"
+pmos M34 0 1500 256u 0.5u 64 VDD PB SA VDD "100 uA tail, CM loop fast enough for a gain step"
 pmos M35 400 1500 8u 0.26u 2 SA CMS DA VDD "sense input"
 pmos M36 800 1500 8u 0.26u 2 SA VOCM LOAD VDD "reference input"
 nmos M37 1200 1500 4u 0.5u 2 DA DA VSS VSS "mirror diode"
 nmos M38 1600 1500 4u 0.5u 2 LOAD DA VSS VSS "mirror output"
-pmos M39 2000 1500 160u 5u 16 CZ LOAD CZ VDD "MOS cap, dominant CM pole"
+pmos M39 2000 1500 40u 5u 4 CZ LOAD CZ VDD "MOS cap, dominant CM pole, 70 deg or more"
 pmos M40 2400 1500 4u 0.26u 2 VDD VSS CZ VDD "zero resistor in triode"
 
 finish
