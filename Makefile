@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 
 CELLS := balun ota_core ota_net combiner bias
-WRITERS := balun_sch bias_sch ota_sch
+WRITERS := balun_sch bias_sch
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
