@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists sim test unit signoff clean
+.PHONY: all schematics netlists sim test unit signoff crossings compression clean
 
 all: schematics netlists
 
@@ -46,6 +46,15 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: all
+	tclsh tools/crossings.tcl
+
+# Output compression at 2 GHz, maximum gain, typical corner, outside CI
+compression: all
+	signoff sim crossings/vga.toml compress --corner tt --samples 0
+	cat build/signoff/vga-crossings.sim.compress/spec/compress/tt/compress_table.txt
 
 test: all unit signoff
 
