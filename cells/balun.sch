@@ -103,12 +103,12 @@ C {devices/lab_pin.sym} 1880 -600 2 0 {name=l54 sig_type=std_logic lab=GCS}
 C {devices/lab_pin.sym} 1920 -570 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 -600 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {40 mS at 3.5 mA, tt; its noise is the balun's largest term} 1950 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -600 0 0 {name=M5 l=0.13u w=560u ng=70 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -600 0 0 {name=M5 l=0.13u w=400u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -630 0 0 {name=l57 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 2580 -600 2 0 {name=l58 sig_type=std_logic lab=ICG}
 C {devices/lab_pin.sym} 2620 -570 0 0 {name=l59 sig_type=std_logic lab=CASN}
 C {devices/lab_pin.sym} 2620 -600 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {cascode, low Vgs leaves M2 0.04 V above V_dsat at ss_hot} 2650 -660 0 0 0.2 0.2 {}
+T {cascode, leaves M2 0.02 V above V_dsat at ss_hot; wider costs flatness} 2650 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 -800 0 0 {name=RB2 w=10e-6 l=6.4e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1920 -830 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 -770 0 0 {name=l62 sig_type=std_logic lab=OUTN}

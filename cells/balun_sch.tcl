@@ -33,7 +33,7 @@ for {set i 1} {$i <= 3} {incr i} {
 }
 resistor rhigh RG 1700 -800 1e-6 15e-6 ICS GCS "20 kohm, bias feed"
 nmos M2 1900 -600 216u 0.13u 36 CASN GCS VSS VSS "40 mS at 3.5 mA, tt; its noise is the balun's largest term"
-nmos M5 2600 -600 560u 0.13u 70 OUTN ICG CASN VSS "cascode, low Vgs leaves M2 0.04 V above V_dsat at ss_hot"
+nmos M5 2600 -600 400u 0.13u 50 OUTN ICG CASN VSS "cascode, leaves M2 0.02 V above V_dsat at ss_hot; wider costs flatness"
 resistor rppd RB2 1920 -800 10e-6 6.4e-6 VDD OUTN "170 ohm, gm_cs R_b2 matches gm_cg R_b1"
 nmos M4 2300 -600 3.6u 0.13u 1 CASR ICS VSS VSS "1/60 of M2"
 nmos M6 2900 -600 8u 0.13u 1 ICS ICG CASR VSS "one finger of M5, holds M4 at the Vds of M2"

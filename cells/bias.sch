@@ -352,73 +352,77 @@ C {devices/lab_pin.sym} 2100 930 0 0 {name=l218 sig_type=std_logic lab=DB9}
 C {sg13g2_pr/rhigh.sym} 2300 900 0 0 {name=RU11 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2300 870 0 0 {name=l219 sig_type=std_logic lab=DB9}
 C {devices/lab_pin.sym} 2300 930 0 0 {name=l220 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/cap_cmim.sym} 2300 1200 0 0 {name=CVA model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 1170 0 0 {name=l221 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 2300 1230 0 0 {name=l222 sig_type=std_logic lab=VSS}
+T {30 fF, the control moves no faster than the OTA common mode follows} 2320 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MSA l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1170 0 0 {name=l221 sig_type=std_logic lab=PS}
-C {devices/lab_pin.sym} 180 1200 2 0 {name=l222 sig_type=std_logic lab=VA}
-C {devices/lab_pin.sym} 220 1230 0 0 {name=l223 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 220 1200 0 0 {name=l224 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1170 0 0 {name=l223 sig_type=std_logic lab=PS}
+C {devices/lab_pin.sym} 180 1200 2 0 {name=l224 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 220 1230 0 0 {name=l225 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 220 1200 0 0 {name=l226 sig_type=std_logic lab=VSS}
 T {L 0.5 um for a low Vt, CS sits at 0.47 V} 250 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MSB l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1170 0 0 {name=l225 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 480 1200 2 0 {name=l226 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 520 1230 0 0 {name=l227 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 520 1200 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 1170 0 0 {name=l227 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 480 1200 2 0 {name=l228 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 520 1230 0 0 {name=l229 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 520 1200 0 0 {name=l230 sig_type=std_logic lab=VSS}
 T {complement side, matches MSA} 550 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1200 0 0 {name=RSA w=1e-6 l=6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 700 1170 0 0 {name=l229 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 700 1230 0 0 {name=l230 sig_type=std_logic lab=CS}
+C {devices/lab_pin.sym} 700 1170 0 0 {name=l231 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 700 1230 0 0 {name=l232 sig_type=std_logic lab=CS}
 T {1.56 kohm, 50 mV at full steer} 720 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=RSB w=1e-6 l=6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 900 1170 0 0 {name=l231 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 900 1230 0 0 {name=l232 sig_type=std_logic lab=CS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MS1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1170 0 0 {name=l233 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 1200 2 0 {name=l234 sig_type=std_logic lab=PS}
-C {devices/lab_pin.sym} 1120 1230 0 0 {name=l235 sig_type=std_logic lab=PS}
-C {devices/lab_pin.sym} 1120 1200 0 0 {name=l236 sig_type=std_logic lab=VDD}
-T {summing diode, L 0.5 um so the mirror turns on within 10 ns} 1150 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MS2 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1170 0 0 {name=l237 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 1200 2 0 {name=l238 sig_type=std_logic lab=PS}
-C {devices/lab_pin.sym} 1420 1230 0 0 {name=l239 sig_type=std_logic lab=ITAIL}
-C {devices/lab_pin.sym} 1420 1200 0 0 {name=l240 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 1170 0 0 {name=l233 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=l234 sig_type=std_logic lab=CS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MS1 l=0.26u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1170 0 0 {name=l235 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 1200 2 0 {name=l236 sig_type=std_logic lab=PS}
+C {devices/lab_pin.sym} 1120 1230 0 0 {name=l237 sig_type=std_logic lab=PS}
+C {devices/lab_pin.sym} 1120 1200 0 0 {name=l238 sig_type=std_logic lab=VDD}
+T {summing diode, small gate so the steered tail turns on as fast as the sinks turn off} 1150 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MS2 l=0.26u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1170 0 0 {name=l239 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 1200 2 0 {name=l240 sig_type=std_logic lab=PS}
+C {devices/lab_pin.sym} 1420 1230 0 0 {name=l241 sig_type=std_logic lab=ITAIL}
+C {devices/lab_pin.sym} 1420 1200 0 0 {name=l242 sig_type=std_logic lab=VDD}
 T {ITAIL, twice MS1} 1450 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=MC1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1170 0 0 {name=l241 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1680 1200 2 0 {name=l242 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 1720 1230 0 0 {name=l243 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 1720 1200 0 0 {name=l244 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=MC1 l=0.26u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1170 0 0 {name=l243 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 1200 2 0 {name=l244 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1720 1230 0 0 {name=l245 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1720 1200 0 0 {name=l246 sig_type=std_logic lab=VDD}
 T {complement diode, matches MS1} 1750 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MC2 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1170 0 0 {name=l245 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 1200 2 0 {name=l246 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 2020 1230 0 0 {name=l247 sig_type=std_logic lab=ICAS}
-C {devices/lab_pin.sym} 2020 1200 0 0 {name=l248 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MC2 l=0.26u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l247 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 1200 2 0 {name=l248 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l249 sig_type=std_logic lab=ICAS}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l250 sig_type=std_logic lab=VDD}
 T {ICAS, full scale less ITAIL} 2050 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=l249 sig_type=std_logic lab=ITAIL}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=l250 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=l251 sig_type=std_logic lab=ITAIL}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=l252 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 400 1470 0 0 {name=l251 sig_type=std_logic lab=ICM}
-C {devices/lab_pin.sym} 400 1530 0 0 {name=l252 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=l253 sig_type=std_logic lab=ICM}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=l254 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 600 1470 0 0 {name=l253 sig_type=std_logic lab=ICMB}
-C {devices/lab_pin.sym} 600 1530 0 0 {name=l254 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l255 sig_type=std_logic lab=ICMB}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=l256 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 800 1470 0 0 {name=l255 sig_type=std_logic lab=ICG}
-C {devices/lab_pin.sym} 800 1530 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=l257 sig_type=std_logic lab=ICG}
+C {devices/lab_pin.sym} 800 1530 0 0 {name=l258 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=C5 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1470 0 0 {name=l257 sig_type=std_logic lab=ICS}
-C {devices/lab_pin.sym} 1000 1530 0 0 {name=l258 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 1470 0 0 {name=l259 sig_type=std_logic lab=ICS}
+C {devices/lab_pin.sym} 1000 1530 0 0 {name=l260 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1470 0 0 {name=l259 sig_type=std_logic lab=VA}
-C {devices/lab_pin.sym} 1200 1530 0 0 {name=l260 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1200 1470 0 0 {name=l261 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l262 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1470 0 0 {name=l261 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1400 1530 0 0 {name=l262 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1400 1470 0 0 {name=l263 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1400 1530 0 0 {name=l264 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=C8 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1470 0 0 {name=l263 sig_type=std_logic lab=ICAS}
-C {devices/lab_pin.sym} 1600 1530 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1600 1470 0 0 {name=l265 sig_type=std_logic lab=ICAS}
+C {devices/lab_pin.sym} 1600 1530 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 1500 0 0 {name=C9 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1470 0 0 {name=l265 sig_type=std_logic lab=ITF}
-C {devices/lab_pin.sym} 1800 1530 0 0 {name=l266 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 1470 0 0 {name=l267 sig_type=std_logic lab=ITF}
+C {devices/lab_pin.sym} 1800 1530 0 0 {name=l268 sig_type=std_logic lab=VSS}

@@ -106,14 +106,15 @@ for {set i 1} {$i < [llength $nodes]} {incr i} {
 }
 
 # Steering pair and tail output
+mim CVA 2300 1200 4.5e-6 VA VSS "30 fF, the control moves no faster than the OTA common mode follows"
 nmos MSA 200 1200 $pair_w $pair_l $pair_ng PS VA SA VSS "L 0.5 um for a low Vt, CS sits at 0.47 V"
 nmos MSB 500 1200 $pair_w $pair_l $pair_ng PC VMID SB VSS "complement side, matches MSA"
 resistor rppd RSA 700 1200 1e-6 $degeneration_l SA CS "1.56 kohm, 50 mV at full steer"
 resistor rppd RSB 900 1200 1e-6 $degeneration_l SB CS ""
-pmos MS1 1100 1200 30u 0.5u 6 VDD PS PS VDD "summing diode, L 0.5 um so the mirror turns on within 10 ns"
-pmos MS2 1400 1200 60u 0.5u 12 VDD PS ITAIL VDD "ITAIL, twice MS1"
-pmos MC1 1700 1200 30u 0.5u 6 VDD PC PC VDD "complement diode, matches MS1"
-pmos MC2 2000 1200 60u 0.5u 12 VDD PC ICAS VDD "ICAS, full scale less ITAIL"
+pmos MS1 1100 1200 15u 0.26u 3 VDD PS PS VDD "summing diode, small gate so the steered tail turns on as fast as the sinks turn off"
+pmos MS2 1400 1200 30u 0.26u 6 VDD PS ITAIL VDD "ITAIL, twice MS1"
+pmos MC1 1700 1200 15u 0.26u 3 VDD PC PC VDD "complement diode, matches MS1"
+pmos MC2 2000 1200 30u 0.26u 6 VDD PC ICAS VDD "ICAS, full scale less ITAIL"
 
 # Wire loads
 set i 0

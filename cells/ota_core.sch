@@ -34,8 +34,8 @@ L 4 1690 1020 3260 1020 {dash=8}
 L 4 1690 40 1690 1020 {dash=8}
 T {OTA core} -1400 -1100 0 0 0.6 0.6 {}
 T {Signal path} -980 -965 0 0 0.4 0.4 {}
-T {V_SG 0.70 V at ss_hot keeps LOAD near 0.37 V} -400 -775 0 1 0.2 0.2 {}
-T {0.69 to 0.75 mA over the control range at tt, X pole near 8 GHz} -400 -595 0 1 0.2 0.2 {}
+T {48 um for a small output node, LOAD 0.32 V at ss_hot} -400 -775 0 1 0.2 0.2 {}
+T {0.69 to 0.75 mA over the control range at tt, 64 um for a small output node} -400 -595 0 1 0.2 0.2 {}
 T {gm 9.2 mS at 0.67 mA, tt, VCTRL 0.9 V} -400 -415 0 1 0.2 0.2 {}
 T {full-scale current less the input device's} -600 -235 0 1 0.2 0.2 {}
 T {matches M5} 400 -775 0 0 0.2 0.2 {}
@@ -66,7 +66,7 @@ XT at tt} 2900 -665 0 0 0.2 0.2 {}
 T {pull-up, no device to
 saturate near VDD} 3220 -750 0 0 0.2 0.2 {}
 T {one cascode finger} 3110 -430 0 0 0.2 0.2 {}
-T {puts X 0.28 V above S at tt, VCTRL 0.9 V} 3110 -240 0 0 0.2 0.2 {}
+T {puts X 0.26 V above S at tt, VCTRL 0.9 V} 3110 -240 0 0 0.2 0.2 {}
 T {Input common-mode replica and PMOS follower} -1200 55 0 0 0.4 0.4 {}
 T {copy of the steered tail, 1/40} -1070 502 0 0 0.2 0.2 {}
 T {copy of the floor tail, 1/40} -810 502 0 0 0.2 0.2 {}
@@ -87,7 +87,7 @@ T {follower drives the network's
 gate-bias resistors} 320 650 0 0 0.2 0.2 {}
 T {follower bias, 128 uA at tt} 310 202 0 0 0.2 0.2 {}
 T {CM amplifier} 620 55 0 0 0.4 0.4 {}
-T {124 uA tail at tt, so the CM loop keeps up with a gain step} 1040 212 0 0 0.2 0.2 {}
+T {62 uA tail at tt, CM loop margin 68 deg or more} 1040 212 0 0 0.2 0.2 {}
 T {sense input} 810 310 0 1 0.2 0.2 {}
 T {reference input} 1110 310 0 0 0.2 0.2 {}
 T {mirror diode} 840 715 0 1 0.2 0.2 {}
@@ -97,8 +97,8 @@ dominant CM pole} 1380 640 0 0 0.2 0.2 {}
 T {zero resistor in triode,
 1 kohm at tt} 1380 195 0 0 0.2 0.2 {}
 T {VOCM divider and CM sense load} 1710 55 0 0 0.4 0.4 {}
-T {VOCM 0.31 VDD, the sense ratio times 0.62 VDD} 2040 190 0 0 0.2 0.2 {}
-T {lower leg, VOCM 0.378 V at tt} 2030 560 0 0 0.2 0.2 {}
+T {VOCM 0.32 VDD, the sense ratio times 0.645 VDD} 2040 190 0 0 0.2 0.2 {}
+T {lower leg, VOCM 0.387 V at tt} 2030 560 0 0 0.2 0.2 {}
 T {0.15 pF decoupling} 1860 415 0 0 0.2 0.2 {}
 T {halves the sensed common mode for the PMOS pair} 2730 560 0 0 0.2 0.2 {}
 N -680 -820 -180 -820 {}
@@ -363,10 +363,10 @@ C {devices/iopin.sym} -1400 -360 0 0 {name=p_vdd lab=VDD}
 C {devices/iopin.sym} -1400 -320 0 0 {name=p_vss lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -360 0 0 {name=M1 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -360 0 1 {name=M2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -540 0 0 {name=M3 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -540 0 1 {name=M4 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -720 0 0 {name=M5 l=0.3u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -720 0 1 {name=M6 l=0.3u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -540 0 0 {name=M3 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -540 0 1 {name=M4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -720 0 0 {name=M5 l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -720 0 1 {name=M6 l=0.3u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 -180 0 0 {name=M7 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -180 0 1 {name=M8 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -360 0 0 {name=M9 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -396,14 +396,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 280 260 0 0 {name=M31 l=0.5u w=256u ng=64 m=1 mod
 C {sg13g2_pr/rhigh.sym} 3080 -720 0 0 {name=R2 w=0.5e-6 l=15e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -480 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -720 0 0 {name=M33 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3080 -300 0 0 {name=R3 w=1e-6 l=50.5e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {sg13g2_pr/rhigh.sym} 2000 260 0 0 {name=R4 w=0.5e-6 l=24.5e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 3080 -300 0 0 {name=R3 w=1e-6 l=51.5e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} 2000 260 0 0 {name=R4 w=0.5e-6 l=23.6e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} 2000 500 0 0 {name=R5 w=0.5e-6 l=11.2e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1840 500 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2700 500 0 0 {name=R6 w=0.5e-6 l=4e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 230 0 0 {name=M34 l=0.5u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 360 0 0 {name=M35 l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 360 0 1 {name=M36 l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 230 0 0 {name=M34 l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 360 0 0 {name=M35 l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 360 0 1 {name=M36 l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 660 0 1 {name=M37 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M38 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 540 0 0 {name=M39 l=5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
