@@ -46,47 +46,47 @@ C {devices/lab_pin.sym} 1380 -1000 2 0 {name=l18 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1420 -970 0 0 {name=l19 sig_type=std_logic lab=ICMB}
 C {devices/lab_pin.sym} 1420 -1000 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {ICMB 50 uA, twice MP0} 1450 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -600 0 0 {name=MF1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -600 0 0 {name=MF1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -630 0 0 {name=l21 sig_type=std_logic lab=NF1}
 C {devices/lab_pin.sym} 180 -600 2 0 {name=l22 sig_type=std_logic lab=NF}
 C {devices/lab_pin.sym} 220 -570 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {one OTA input finger at the floor, 4.2 uA, gm/Id 22} 250 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -600 0 0 {name=MF2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four OTA input fingers at the floor, 16.8 uA, gm/Id 22; four for matching} 250 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -600 0 0 {name=MF2 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -630 0 0 {name=l25 sig_type=std_logic lab=PF2}
 C {devices/lab_pin.sym} 480 -600 2 0 {name=l26 sig_type=std_logic lab=NF}
 C {devices/lab_pin.sym} 520 -570 0 0 {name=l27 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 520 -600 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {four fingers of the replica, K = 4} 550 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=MFC1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four times the finger, K = 4} 550 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=MFC1 l=0.5u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l29 sig_type=std_logic lab=NF}
 C {devices/lab_pin.sym} 780 -600 2 0 {name=l30 sig_type=std_logic lab=NF}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l31 sig_type=std_logic lab=NF1}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {L 0.5 um puts Vt 0.15 V under MF1, leaves MF1 0.16 V Vds} 850 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -600 0 0 {name=MFC2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -600 0 0 {name=MFC2 l=0.5u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -630 0 0 {name=l33 sig_type=std_logic lab=PF}
 C {devices/lab_pin.sym} 1080 -600 2 0 {name=l34 sig_type=std_logic lab=NF}
 C {devices/lab_pin.sym} 1120 -570 0 0 {name=l35 sig_type=std_logic lab=PF2}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {matches MFC1, MF2 Vds follows MF1} 1150 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -600 0 0 {name=RF w=0.5e-6 l=21.8e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1400 -600 0 0 {name=RF w=2e-6 l=21.8e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1400 -630 0 0 {name=l37 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 1400 -570 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {sets the floor gm, 11 kohm} 1420 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -600 0 0 {name=MF3 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets the floor gm, 2.8 kohm} 1420 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -600 0 0 {name=MF3 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -630 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1680 -600 2 0 {name=l40 sig_type=std_logic lab=PF}
 C {devices/lab_pin.sym} 1720 -570 0 0 {name=l41 sig_type=std_logic lab=PF}
 C {devices/lab_pin.sym} 1720 -600 0 0 {name=l42 sig_type=std_logic lab=VDD}
-T {cell top, 4.2 uA} 1750 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=MF4 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cell top, 16.8 uA} 1750 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=MF4 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1980 -600 2 0 {name=l44 sig_type=std_logic lab=PF}
 C {devices/lab_pin.sym} 2020 -570 0 0 {name=l45 sig_type=std_logic lab=NF}
 C {devices/lab_pin.sym} 2020 -600 0 0 {name=l46 sig_type=std_logic lab=VDD}
-T {cell top, 4.2 uA} 2050 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -600 0 0 {name=MFK l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cell top, 16.8 uA} 2050 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -600 0 0 {name=MFK l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -630 0 0 {name=l47 sig_type=std_logic lab=KF}
 C {devices/lab_pin.sym} 2280 -600 2 0 {name=l48 sig_type=std_logic lab=NF}
 C {devices/lab_pin.sym} 2320 -570 0 0 {name=l49 sig_type=std_logic lab=VSS}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 520 -330 0 0 {name=l63 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} 480 -300 2 0 {name=l64 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 520 -270 0 0 {name=l65 sig_type=std_logic lab=SH}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {four fingers of the replica, K = 4} 550 -360 0 0 0.2 0.2 {}
+T {four times the finger, K = 4} 550 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MHC1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l67 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 780 -300 2 0 {name=l68 sig_type=std_logic lab=NH}
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l101 sig_type=std_logic lab=PG2}
 C {devices/lab_pin.sym} 480 0 2 0 {name=l102 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l103 sig_type=std_logic lab=SG}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {four fingers of the replica, K = 4} 550 -60 0 0 0.2 0.2 {}
+T {four times the finger, K = 4} 550 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MGC1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l105 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 780 0 2 0 {name=l106 sig_type=std_logic lab=NG}

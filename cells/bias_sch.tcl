@@ -21,7 +21,7 @@ set divider_bottom 10
 
 # Constant-gm cell on its own row
 # Letter names the devices (MF1, RF, MFK) and the nodes (NF, PF, SF, KF).
-proc constant_gm {letter y resistor_l sizes} {
+proc constant_gm {letter y resistor_w resistor_l sizes} {
     dict with sizes {}
     set M M$letter
     set N N$letter
@@ -30,10 +30,10 @@ proc constant_gm {letter y resistor_l sizes} {
 
     # Input finger, 1:4 replica and cascodes
     nmos ${M}1 200 $y {*}$finger ${N}1 $N VSS VSS $finger_why
-    nmos ${M}2 500 $y {*}$replica ${P}2 $N S$letter VSS "four fingers of the replica, K = 4"
+    nmos ${M}2 500 $y {*}$replica ${P}2 $N S$letter VSS "four times the finger, K = 4"
     nmos ${M}C1 800 $y {*}$cascode $N $N ${N}1 VSS "L 0.5 um puts Vt 0.15 V under ${M}1, leaves ${M}1 $finger_vds V Vds"
     nmos ${M}C2 1100 $y {*}$cascode $P $N ${P}2 VSS "matches ${M}C1, ${M}2 Vds follows ${M}1"
-    resistor rppd R$letter 1400 $y 0.5e-6 $resistor_l S$letter VSS $resistor_why
+    resistor rppd R$letter 1400 $y $resistor_w $resistor_l S$letter VSS $resistor_why
 
     # PMOS top pair
     pmos ${M}3 1700 $y {*}$top VDD $P $P VDD "cell top, $top_ua uA"
@@ -55,17 +55,17 @@ pmos MP1 1100 -1000 40u 2u 8 VDD PB ICM VDD "ICM 50 uA, twice MP0"
 pmos MP2 1400 -1000 40u 2u 8 VDD PB ICMB VDD "ICMB 50 uA, twice MP0"
 
 # Constant-gm cells
-constant_gm F -600 $floor_l {
-    finger {4u 0.13u 1} replica {16u 0.13u 4} cascode {16u 0.5u 4} top {4u 2u 2}
-    finger_why "one OTA input finger at the floor, 4.2 uA, gm/Id 22"
-    finger_vds 0.16 resistor_why "sets the floor gm, 11 kohm" top_ua 4.2
+constant_gm F -600 2e-6 $floor_l {
+    finger {16u 0.13u 4} replica {64u 0.13u 16} cascode {64u 0.5u 16} top {16u 2u 8}
+    finger_why "four OTA input fingers at the floor, 16.8 uA, gm/Id 22; four for matching"
+    finger_vds 0.16 resistor_why "sets the floor gm, 2.8 kohm" top_ua 16.8
 }
-constant_gm H -300 $full_l {
+constant_gm H -300 0.5e-6 $full_l {
     finger {4u 0.13u 1} replica {16u 0.13u 4} cascode {20u 0.5u 4} top {30u 2u 6}
     finger_why "one OTA input finger at full scale, 36 uA, gm/Id 13.5"
     finger_vds 0.20 resistor_why "sets the full-scale gm, 1.8 kohm" top_ua 36
 }
-constant_gm G 0 $balun_l {
+constant_gm G 0 0.5e-6 $balun_l {
     finger {1u 0.13u 1} replica {4u 0.13u 4} cascode {10u 0.5u 2} top {20u 2u 4}
     finger_why "balun CG density, 25 uA/um"
     finger_vds 0.29 resistor_why "sets the balun gm, 3.8 kohm" top_ua 25.6
