@@ -20,7 +20,17 @@ Each entry is a design failure met while building the amplifier, with its cause 
 | VINCM, VCAS and VOCM came out at the same voltage | The three replica branches were copies of each other | Each generator sized for its own level |
 | Input pair in triode (V_DS 0.06 V), Gm halved | The X nodes sat below the tail node plus V_dsat | XR raised to 0.43 V and VCAS to 0.98 V |
 | The cross-coupling capacitors passed only 0.3 of the X swing to the opposite cascode gate | The cascode gate's Miller load against 0.5 pF | 1.35 pF, for 0.74 coupling |
-| Common-mode loop phase margin 32 deg at VCTRL 0.3 V, tt (`signoff sim signoff/vga.toml loop`) | A second pole at the output common-mode node, near 15 to 20 MHz at minimum gain | Series zero in the CM amplifier's compensation (M28 in triode under the MOS capacitor M27) and half the CM amplifier current, for 70 to 81 deg at tt |
+| Common-mode loop phase margin 32 deg at VCTRL 0.3 V, tt (`signoff sim signoff/vga.toml loop`) | A second pole at the output common-mode node, near 15 to 20 MHz at minimum gain | Series zero in the CM amplifier's compensation (a triode PMOS under the MOS capacitor) and half the CM amplifier current, for 70 to 81 deg at tt |
+| The floor sat on the null at 2 GHz: Gm 1.74 mS lagging 53 deg at VCTRL 0.3 V, k(2 GHz) real part 0.78, phase span 107 deg (review run at tt) | The cascode current fell with the tail, so the X-node pole fell to near 2 GHz at the floor | Sinks at the X nodes carry the full-scale current less the input device's, fed from the steering pair's complement. Gm lags 23 deg at the floor at tt and k's real part is 1.6 (`signoff sim signoff/vga.toml ota_k`) |
+| A gain step collapsed the OTA: output common mode 0.14 V for about 100 ns (review run at tt) | The tail moved in 40 ns and the CM amplifier needed 130 ns to move the loads | The constant cascode current holds the load current, so the CM loop only corrects a residue (largest excursion 0.041 V over the four corners, `signoff sim signoff/vga.toml function`) |
+| The NMOS stack did not fit 1.08 V: input pair 0.017 V above V_dsat, VCAS source -0.077 V, CM input -0.126 V at ss_hot | A fixed input common mode made the tail node move by the input device's V_GS change (0.09 V) over the control range, a PMOS source fed VCAS, and the NMOS-input CM amplifier needed LOAD above 0.4 V | The input common mode follows a replica of one input finger, VCAS has a resistor pull-up, and the CM amplifier has a PMOS pair on a halved sense. Smallest margin 0.055 V at every corner (`signoff sim signoff/vga.toml power`) |
+| k at the floor 16% lower at ss_cold than at tt | The tail mirror's input diode ran at V_GS 0.29 V at -40 C while the tail's drain sat at 0.2 V, so the 20:1 mirror gave 17:1 | The floor tail is a separate L = 2 um mirror fed from ITF, and the tail node is held at the floor diode's voltage by the common-mode replica, so both ends of the mirror see the same V_DS. Spread now 1.39 to 1.64 (real part of k) over the four corners |
+| A starved mirror input at the floor failed the headroom row | The steered tail's diode carries nothing at VCTRL 0.3 V | A source-follower beta helper drives the steered tail's gate, and a pedestal of about 0.6 uA keeps each steered branch on |
+| The outputs sat 68 mV apart at ss_cold, VCTRL 0.9 V, and about 36 mV per side (one sigma) over 20 mismatch samples | The loop is open at DC through C_f, so the OTA's whole DC gain acted on its offset | 49 kohm from each output to the opposite input closes a DC loop |
+| Gain-step settling of 124 ns and a common-mode excursion of 0.22 V with the first split tail (function testbench at tt) | The summing and complement mirrors (L = 2 um, about 6 pF of gate) were slow to turn on from near zero current, and the CM amplifier slewed its 9 pF compensation with 25 uA | Mirrors at L = 0.26 um, pedestal currents, a 62 uA CM amplifier with 2.3 pF, and 30 fF on the control divider node. Settling 82 ns or less and excursion 0.041 V or less at the four corners |
+| Flatness 3.48 dB at ss_cold once the balanced combiner was in | The combiner's mirror path added 50 to 60 fF on OTAP, on top of 80 um cascodes, 60 um loads and a 560 um balun cascode | Cascodes 64 um, loads 48 um, balun cascode 400 um: flatness 2.72 dB at ss_cold and NF 7.46 dB at ss_hot |
+| Two bias devices shorted to each other's nodes in the generated schematic | The label-only writer placed a new device's labels on the coordinates of an existing one, and xschem joined the nets | Found by a netlist check, device moved; the OTA schematics are now drawn with wires |
+| Gain range down to 12.24 dB in 20 mismatch samples at tt | The floor constant-gm cell's single 4 um finger and its 1:4 replica set the floor current through their V_th difference | The floor cell runs at four fingers (16 um), range 13.5 dB or more over the samples (`signoff sim signoff/vga.toml ctrl --corner tt`) |
 
 ## Bias
 
@@ -38,6 +48,10 @@ Each entry is a design failure met while building the amplifier, with its cause 
 |---|---|---|
 | Follower gain 0.53 at 2 GHz instead of about 0.8 | RF on the follower output and on the output node reached the high-impedance mirror diodes through the Cgd of the wide sink and top-up devices | RC filters on the mirror gates (R4 with C9, R5 with C10) |
 | S22 of -9.4 dB at 1 GHz | The CD device's 1/gm of 28 ohm in series with the 10 pF output DC block, -j16 ohm at 1 GHz | CD current cut to 1.6 mA (about 45 ohm), the PMOS top-up carries the rest, DC block raised to 16.8 pF |
+| The combiner passed the OTA's output common mode at 2 GHz, so the OTA load on the OTAN side gave 20% of the output noise at ss_hot and its twin under 2% | The CD path from OTAP and the follower plus CS path from OTAN had unequal gains | Balanced paths (`comb_cm` testbench, common mode to differential -28 dB or better over 1 to 2.5 GHz) |
+| A CD path balanced against the CS path lost about 6 dB of gain | The CD device's gm also sets the output conductance | A 3:1 PMOS mirror from OTAP carries the rest of the non-inverting current beside the CD device |
+| A pure mirror path lagged 36 deg against 19 deg for the OTAN path | The wide PMOS's overlap capacitance and the Miller effect at the mirror node | The mirror carries about half the OTAP current and the CD device the rest, so the blended phase matches |
+| CS current 5.3 mA at ss_hot in the old bias chain | Replica mirrors at different V_DS | One reference diode biases the CS device and the mirror as multiples of itself |
 
 ## Testbenches
 
@@ -47,16 +61,17 @@ Each entry is a design failure met while building the amplifier, with its cause 
 | The startup bench lost its operating-point reference | The same plot scoping after the transient | The reference read as op1.itail_op |
 | A per-device noise split put most of the OTA's noise on its bias generators | Adding a device's total and its partial noise vectors counted some terms twice, and the devices were looked up in a netlist of another revision | Only each device's total vector is summed; the loads and the input pair are the real terms |
 | The headroom row passed a device in triode: its smallest margin read 0.014 V at ss_hot while M24 had -0.126 V | ngspice's compose reads a negative value as a subtraction from the value before it, so the list it built held wrong numbers | The minimum taken one device at a time with if, and the row's run repeated (-0.126 V at ss_hot) |
-| At ss_cold, 12 of the ctrl bench's 25 operating points fail gmin and source stepping and converge only through ngspice's transient fallback | Not found yet. The gain table shows no point out of line, and the start-up state row shows the bias reaching its conducting state after a supply ramp at that corner | Open, printed as a note by sign-off |
+| At ss_cold, 12 of the ctrl bench's 25 operating points failed gmin and source stepping and converged only through ngspice's transient fallback, and the startup bench's fallback found the zero-current state | Not isolated to one device. It came and went with the CM amplifier's sizing (NMOS pair, then a 32 um PMOS pair) | With the present design no run of ctrl, sparam, noise, power, loop, ota_k, comb_cm, startup or function at the four corners logs a transient fallback (checked by searching the run logs) |
+| The startup bench read 59% at the floor once the tail was split | It measured ITAIL alone, which is near zero at the floor | It weighs ITF and ITAIL by their OTA mirror ratios |
+| The function bench's figures at the floor were 0.7 dB under the AC gain | At the floor the loop gain is low, so the OTA's gate swing at -30 dBm is largest and the input pair compresses; near the null the gain follows k - 1 | Not a fault. A transient at VCTRL 0.3 V gives 5.40, 5.35, 5.20 and 4.73 dB at -45, -40, -35 and -30 dBm in, against 5.43 dB AC |
 
-## Attempts on open rows
+## Earlier attempts on the phase span and headroom
 
-These were tried on the schematic with `signoff sim signoff/vga.toml ctrl --corner tt` and the power testbench, and none was kept.
+The phase span of 105 to 117 deg and the headroom misses of the first landing were worked on with narrower loads, ideal output capacitance and narrower cascodes before their cause was found (the cascode current falling with the tail). None of those was kept. The constant-current cascode and the tracking input common mode close both rows (phase span 57.7 deg worst, smallest OTA margin 0.055 V, `signoff sim signoff/vga.toml ctrl` and `power`, schematic).
 
-| Row | Attempt | Result |
+## Targets missed
+
+| Target | Best figure | Why |
 |---|---|---|
-| phase_span (107 deg at tt) | PMOS loads narrowed from 40 um to 16 um | 101.5 deg with an earlier balun, no gain; the load drain capacitance is not the cause |
-| phase_span | Ideal -50 fF and -100 fF on both OTA outputs, +60 fF as a check | 103, 102 and 97.7 deg; the output node capacitance is not the cause either |
-| phase_span | Cascodes narrowed from 80 um to 40, 20 and 12 um at the same density | 97.3, 93.6 and 92.1 deg, but at 20 um the input pair and the VCAS source leave saturation at ss_hot. The transconductance lags 53 deg at 2 GHz at minimum gain against 17 deg at maximum, from the X nodes, and 1 - k near the null magnifies it |
-| ota_headroom | VCAS generator resized | At ss_hot, VCTRL 0.9 V the X node must sit at 0.437 V or more, which needs VCAS near 1.03 V, and the PMOS source can give 0.87 V with its 0.05 V margin. The NMOS stack does not fit 1.08 V, which is the plan's trigger for the folded stack |
-| ota_headroom | Wider or shorter PMOS loads to raise the CM amplifier's output level | Would lift F - 1 by about 0.4 (NF near 8.8 dB at ss_hot), not applied |
+| Output 1 dB compression of -4 dBm at 2 GHz, maximum gain (stretch) | About -5.2 dBm out: gain 19.80 dB at -25 dBm in against 20.82 dB AC, then 17.84 dB at -20 dBm (`make compression`, transient at tt, schematic) | The input pair runs at gm/Id 13 at full scale and steers fully near -20 dBm in. Degeneration or a higher overdrive would need 0.05 to 0.1 V more of the 1.08 V stack, which has 0.055 V to spare |
+| Headroom at the crossings ff, 85 C, 1.08 V and ss with bcs passives, 85 C, 1.08 V | -0.011 V and 0.028 V (`make crossings`, listed in signoff/pending) | See doc/crossings.md and the pending list |
