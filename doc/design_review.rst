@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before design work, by reading it against the
 specification. Each finding below names the case that fails, how serious it
 is, what was done about it and the run that covers it. Status is taken from
-the runs named in the last column, on the schematic (no layout exists yet).
+the runs named in the last column, on the schematic (no layout exists yet),
+as `signoff sim signoff/vga.toml BENCH` printed them for the design as it
+stands now.
 
 Severity: *blocker* means a row of the specification fails at some corner,
 *serious* means a row has no margin or a check would pass wrongly, *minor*
@@ -28,31 +30,31 @@ First review
      - blocker
      - A CM error amplifier in ota_core compares the sense centre with VOCM from a replica stack and drives the load gates; no bypass capacitors on the sense resistors
      - `signoff sim signoff/vga.toml power --corner ss_cold`; rows cm_loop_pm and ota_output_cm
-     - Output common mode 0.688 V at ss_cold, VCTRL 0.9 V (in the window). CM loop margin 66 deg or more at every corner. Open at ss_hot, VCTRL 0.3 V: 0.732 V, because M24 leaves saturation (listed)
+     - Output common mode 0.677 to 0.683 V at ss_hot and ss_cold (window 0.60 to 0.72 V); the CM amplifier now has a PMOS pair on a halved sense against VOCM = 0.32 VDD. CM loop margin 67 deg or more at every corner (met)
    * - 2
      - Holding gm_in while beta falls at 85 C raises I_D, and the V_dsat of tail, input, cascode and load add up to more than 1.08 V
      - blocker
      - Input and cascode sized for gm/Id near 13, tail for a small V_dsat; the stack budgeted at both slow corners
      - `signoff sim signoff/vga.toml power --corner ss_hot`; rows gain_max and ota_headroom
-     - Gain at ss_hot is 17.3 dB (met), but the stack does not fit: input pair +0.017 V, VCAS source M18 -0.077 V, CM amplifier input M24 -0.126 V at VCTRL 0.9 V. Open, listed; the plan's folded-stack fallback needs its own review
+     - Gain at ss_hot 18.1 dB. The stack fits with the input common mode following a replica of the tail and input finger: smallest OTA margin 0.055 V at every corner (met); the folded stack was not needed
    * - 3
      - At ss_cold the cascode gate must reach about 1.04 V while a PMOS-fed VCAS replica tops out near 0.96 V, so the input pair enters triode
      - serious
      - Budget line V_tail + V_DS,in + V_GS,cas <= VDD - 0.06 V; folded stack as fallback
      - Power testbench margins at ss_cold; row ota_headroom
-     - VCAS source M18 at -0.018 V and input pair at +0.028 V at ss_cold, VCTRL 0.9 V. Open, listed with finding 2
+     - VCAS has a resistor pull-up, so no device must saturate near VDD; at ss_cold it sits within 10 mV of VDD and the input pair keeps 0.055 V (met)
    * - 4
      - The combiner's CS gate hung 0.3 to 0.45 pF on OUTN, putting the OTA output pole near 1.2 GHz at ss_hot and gain_max near 10.3 dB
      - blocker
      - NMOS follower in front of the CS gate; OTA output node budget of 130 fF; Zf 750 ohm
      - `signoff sim signoff/vga.toml sparam --corner ss_hot`; rows gain_max and flatness
-     - Gain 17.3 dB and flatness 2.3 dB at ss_hot (met). The combiner loads the OTA outputs with 19 and 40 fF; the whole output node is 166 to 194 fF, over its budget
+     - Gain 18.1 dB and flatness 2.5 dB at ss_hot, flatness 2.72 dB at ss_cold (met, 0.28 dB to spare); cascodes and loads were narrowed after the balanced combiner added about 55 fF on OTAP
    * - 5
      - The Zf resistor, the PMOS loads and the CG current sink were left out of the noise budget; at ss_hot F reaches 6.5 to 9.3
      - blocker
      - Seven terms budgeted at 85 C; rppd CG source resistor instead of a current sink; constant-gm bias of the balun
      - `signoff sim signoff/vga.toml noise --corner ss_hot`; row nf
-     - NF 7.90 dB at ss_hot (met, 0.1 dB to spare) after the balun gain was raised (design notes)
+     - NF 7.46 dB at ss_hot (met) after the balun CS device went to 3.5 mA and the combiner was balanced (design notes)
    * - 6
      - A resistor with temp=16.85 in a 27 C run makes the noise of 317 K in ngspice-45, so an NF taken against the source's own noise reads 0.3 dB low at ss_hot
      - serious
@@ -64,31 +66,31 @@ First review
      - serious
      - Bounds on ratios, k(0.9)/k(0.3) >= 4.5; a second constant-gm cell at the floor density
      - Rows gain_range at ff_cold and gain_range_mismatch
-     - 12.8 dB at ff_cold and at least 12.1 dB over 20 mismatch samples (met, thin)
+     - 13.9 dB or more at every corner and at least 13.5 dB over 20 mismatch samples at tt (met)
    * - 8
      - At ss_cold an NMOS steering pair stays off below about 0.7 V, so the gain change crowds into the top third of the control span
      - serious
      - VCTRL divided towards a bias reference (10/11 after the second review) ahead of a degenerated pair
      - Rows monotonic and gain_range at ss_cold
-     - Smallest step 0.001 dB and range 13.0 dB at ss_cold (met; the step is thin)
+     - Smallest step 0.021 dB at ss_cold and range 13.9 dB (met)
    * - 9
      - A follower at gm/Id 5 left the CS device in triode at ss_cold, and at -4 dBm the CS device cuts off near -6.5 dBm
      - serious
      - CD device at 1.6 mA, CS device at 7 mA with a PMOS top-up source
      - `signoff sim signoff/vga.toml sparam --corner ss_cold`; rows s22 and gain_max
-     - S22 -10.4 dB and gain 18.8 dB at ss_cold (met); the CS device keeps 0.22 V above V_dsat in the combiner testbench. Compression is not measured yet (model row)
+     - S22 -12.8 dB or better at every corner (met); the combiner is now a CD device plus a 3:1 PMOS mirror path balanced against the follower and CS path, with the CS device at 5.4 mA or more. Output compression near -5.2 dBm at tt (`make compression`), the stretch target -4 dBm is missed (design notes)
    * - 10
      - A 5 pF DC block gives S11 of -7.6 dB at 1 GHz when Rin is 85 ohm
      - minor
      - Input block 15.2 pF and output block 16.8 pF from several cmim plates
      - Rows s11 and s22 at both gain ends and every corner
-     - S11 -10.0 dB or better and S22 -10.4 dB or better (met)
+     - S11 -10.1 dB or better and S22 -12.8 dB or better (met)
    * - 11
      - A 2 GHz transient takes 1 to 2 minutes, and a 25-point control sweep 25 to 50 s
      - minor
      - Function testbench settles and measures within 400 ns
      - CI duration printed by .ci/run
-     - The spec check of signoff run took 154 s on 8 cores for 116 simulations in the last run here; .ci/run prints its total duration (met)
+     - .ci/run prints its total duration; the README gives the figure of the last run
 
 Second review
 -------------
@@ -108,16 +110,69 @@ Second review
      - serious
      - The startup testbench compares the settled tail reference with the conducting operating point at the same VCTRL, with a 100 ns and a 20 us supply ramp
      - Row startup_state at every corner
-     - Within 0.00002% at every corner, both ramps and both control ends (met)
+     - Within 0.00004% at every corner, both ramps and both control ends (met)
    * - 2
      - The plan's noise terms add up to NF 7.1 dB, not 6.7 dB, and grow to about 8.0 dB at ss_hot
      - blocker
      - Balun devices near 18 mS (first pass), then the CG load raised to 320 ohm and the CS device to 2.5 mA with a cascode
      - Row nf at every corner
-     - NF 6.7 dB at tt and 7.9 dB at ss_hot (met, thin)
+     - NF 6.3 dB at tt and 7.5 dB at ss_hot (met)
    * - 3
      - After a 3:1 divider the steering pair sees only +-100 mV, leaves 7.6% of the difference current at 85 C and loses 1.3 dB of range
      - serious
      - Divider of 10/11 towards a reference, giving about +-0.27 V at the pair, and 50 mV of degeneration
      - Bias testbench at every corner; rows gain_range and monotonic
-     - At most 0.70% unsteered at 85 C; range 12.8 dB or more at every corner (met)
+     - Range 13.9 dB or more at every corner (met)
+
+Review of the landed circuit
+----------------------------
+
+The landed circuit was measured at its review (tt unless named). The six
+cases below are those measurements, with the run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Status
+   * - 1
+     - The floor sat on the null at 2 GHz: Gm 1.74 mS lagging 53 deg at VCTRL 0.3 V, real part of k 0.78, stage phase moving 82 deg over the range
+     - blocker
+     - Constant-current cascode: sinks at the X nodes fed from the steering pair's complement; separate floor tail at L = 2 um with its drain held at its diode's voltage
+     - Testbench ota_k, rows ota_k_floor and ota_gm_phase at every corner; phase_span
+     - Real part of k 1.39 to 1.62 at the floor, Gm lag 14.5 to 28.0 deg, phase span 46.9 to 57.7 deg (met)
+   * - 2
+     - Headroom at 1.08 V: M24 -0.126 V, M18 -0.077 V at ss_hot; input pair 0.017 to 0.031 V; VOCM 0.734 V at ss_hot
+     - blocker
+     - Tracking input common mode, resistor pull-up for VCAS, PMOS-input CM amplifier, VOCM from a supply divider
+     - Rows ota_headroom and ota_output_cm (power testbench)
+     - Smallest margin 0.055 V; output common mode 0.677 to 0.683 V at 1.08 V (met). The crossings ff at 85 C, 1.08 V and ss with bcs passives miss (listed)
+   * - 3
+     - Output compression near -6.3 dBm against -4 dBm
+     - minor (stretch)
+     - None beyond the narrower cascodes; the stack has no room for degeneration
+     - `make compression` at tt
+     - About -5.2 dBm (missed, design notes)
+   * - 4
+     - Noise not balanced: M7 20%, M8 under 2% at ss_hot
+     - serious
+     - Combiner paths balanced with a PMOS mirror beside the CD device
+     - Testbench comb_cm and its row; nf
+     - Common mode -30.7 dB under differential or better at 2 GHz; NF 7.46 dB at ss_hot (met)
+   * - 5
+     - A gain step collapsed the OTA: output common mode 0.14 V, output 21 dB under the floor for a while
+     - blocker
+     - Constant cascode current, fast steering mirrors with pedestals, faster CM loop, 30 fF on the control divider
+     - Function testbench both ways, step rows at every corner
+     - Dip 0.06 dB, settling 82 ns or less, excursion 0.041 V or less, common mode 0.640 to 0.712 V at 1.08 V (met)
+   * - 6
+     - At ss_cold 12 of 25 ctrl points converged only through the transient fallback, and a small negative step printed as -0.0000
+     - serious
+     - Circuit changes of this issue (cause not isolated, design notes); the control-to-gain measurement prints six significant digits and requires its header
+     - Run logs of every testbench at every corner; tests/run_tests.tcl
+     - No fallback in the logs; smallest step 0.0206 dB (met)
