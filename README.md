@@ -2,16 +2,18 @@
 
 This is a variable-gain amplifier for a sub-3 GHz transceiver, built as hard IP from sg13_lv devices of the IHP SG13G2 PDK. One control voltage sets the gain over more than 12 dB at 2 GHz while the 50 ohm input and output stay matched. It runs from 1.08 to 1.32 V over -40 to 85 C.
 
-The gain is set by a single fully differential OTA in a static R-C feedback loop, after Zheng and Saavedra, "A Variable Gain Amplifier Using a Very-High Speed OTA" (Microwave and Optical Technology Letters 52, 2010), Section 2. Each side of the OTA returns its output to its own input through Zf = R + 1/(jwC), so the stage gain is 1 - gm_in·Zf = 1 - k. The whole control range keeps k above 1, so the stage stays inverting, its gain rises with the tail current and its phase never crosses the null. The OTA is a feedforward-regulated cascode: each cascode gate is driven from the opposite input device's drain through a capacitor (the paper's Figure 2).
+The gain is set by a single fully differential OTA in a static R-C feedback loop, after Zheng and Saavedra, "A Variable Gain Amplifier Using a Very-High Speed OTA" (Microwave and Optical Technology Letters 52, 2010), Section 2. Each side of the OTA returns its output to its own input through Zf = R + 1/(jwC), so the stage gain is 1 - gm_in·Zf = 1 - k. The whole control range keeps k above 1 at 2 GHz, so the stage stays inverting, its gain rises with the tail current and its phase never crosses the null. The OTA is a feedforward-regulated cascode: each cascode gate is driven from the opposite input device's drain through a capacitor (the paper's Figure 2).
 
 ```
  RFIN ─┤DC block├─ balun ══(C)══ OTA + Zf ══(C)══ combiner ─┤DC block├─ RFOUT
-                  CG + CS    cross-coupled cascode    follower, CD + CS
-                                  ▲ tail        ▲ load gates (CM amplifier)
+                  CG + CS    cross-coupled cascode    CD + mirror, follower + CS
+                              ▲ TAIL, TAILF  ▲ ICAS (sinks at X)
  VCTRL ─ bias: divider, steering pair, constant-gm cells ◄─ IBIAS
 ```
 
-A common-gate plus common-source balun turns the input into a differential pair and sets the input match. The combiner sums the two OTA outputs into the 50 ohm output: a common-drain device from one side and, behind an NMOS follower, a common-source device from the other. The bias cell turns VCTRL into the OTA tail current between a floor and a full-scale current from two constant-gm cells, so k at both ends is a ratio of resistors and devices.
+A common-gate plus common-source balun turns the input into a differential pair and sets the input match. The combiner sums the two OTA outputs into the 50 ohm output with two balanced paths: a common-drain device plus a PMOS mirror from one side, and a common-source device behind an NMOS follower from the other, so the OTA's output common mode does not reach RFOUT.
+
+The bias turns VCTRL into the OTA tail current between a floor and a full-scale current from two constant-gm cells, so k at both ends is a ratio of resistors and devices. The OTA tail has two parts: a floor part (ITF, L = 2 um) and a steered part (TAIL). The steering pair's complementary current (ICAS) drives sinks at the cascode sources, so the cascodes and the PMOS loads carry their full-scale current at every setting. The X-node pole stays high at the floor, and a gain step leaves the output common mode almost still. The input common mode follows a replica of one input finger on the floor tail's diode voltage, which keeps the tail in saturation over the control range and gives both ends of the floor mirror the same V_DS.
 
 ## Ports
 
@@ -19,7 +21,7 @@ A common-gate plus common-source balun turns the input into a differential pair 
 |---|---|---|
 | RFIN | RF input, 50 ohm, DC blocked | 1 to 2.5 GHz |
 | RFOUT | RF output, 50 ohm, DC blocked | 1 to 2.5 GHz |
-| VCTRL | gain control, 1.5 Mohm to an internal reference | 0.3 V (minimum gain) to 0.9 V (maximum gain); below 0.3 V the tail current stays at its floor, and up to VDD it rises at most 7% of its span above the 0.9 V value (bias cell DC sweep, schematic), so k stays above 1 |
+| VCTRL | gain control, 1.5 Mohm to an internal reference | 0.3 V (minimum gain) to 0.9 V (maximum gain); the steering pair is fully steered at both ends, so beyond them the tail current stays near its floor or its full-scale value |
 | IBIAS | reference current into the pin | 50 uA |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -66,20 +68,24 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 
 ## Use
 
-`make sim` netlists the cells and runs the main job at the typical corner: the gain step of the function testbench and the 2 GHz gain at both control ends from the S-parameter testbench.
+`make sim` netlists the cells and runs the main job at the typical corner: the gain steps of the function testbench (VCTRL 0.3 to 0.9 V and back) and the S-parameter testbench at both control ends. It takes about 2 minutes and ends with the 2 GHz gain at both ends from each testbench. The transient gain is lower than the AC gain, by about 0.3 dB at 0.9 V and 0.7 dB at 0.3 V, because the -30 dBm tone already compresses the OTA input pair a little, most at the floor, where the loop gain is lowest and the gain follows k - 1. A transient at VCTRL 0.3 V gave 5.40, 5.35, 5.20 and 4.73 dB at -45, -40, -35 and -30 dBm in, against 5.43 dB from AC (schematic, tt).
 
 `make test` builds everything from source, runs the unit tests of the measurement code, then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which installs what the flow uses and calls `make test`.
+
+`make crossings` runs the short testbenches at the crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, passives against transistors) through crossings/vga.toml and writes doc/crossings.md. `make compression` prints output power against input power at 2 GHz and maximum gain at the typical corner. Neither runs in CI.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/*.sch | leaf cells: balun, ota_core, ota_net, combiner and bias. All but the combiner are written by a Tcl script beside them (cells/*_sch.tcl over cells/schematic.tcl), and sign-off checks that the committed schematics equal the scripts' output |
-| cells/ota.spice, cells/vga.spice | hand-written levels above the leaf cells, with inter-block wire loads |
-| benches/ | ngspice testbenches, one for each figure group of the specification |
+| cells/*.sch | leaf cells. ota_core, ota_net and combiner are drawn in xschem (typed as .sch text); balun and bias are written by Tcl scripts beside them (cells/*_sch.tcl over cells/schematic.tcl), and sign-off checks that those two equal the scripts' output |
+| cells/ota.spice, cells/vga.spice | hand-written levels above the leaf cells, with inter-block wire loads and the probe breaks used by the loop and ota_k testbenches |
+| benches/ | ngspice testbenches, one for each figure group, and benches/envelope.inc, the 2 GHz envelope measurement shared by the function testbench and its known-answer deck step_check |
 | tools/ctrl_gain.tcl | the control-to-gain measurement: range, smallest step, phase span, slope and deviation from a straight line in dB |
+| tools/crossings.tcl | the crossings run behind `make crossings` |
 | tests/ | tests of the measurement code, with inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| crossings/ | the configuration of the crossings and of the compression run, outside CI |
+| doc/ | design notes, the design review and the crossings |
 
 Every MOS device is simulated with junction areas and perimeters: the PDK's sg13_lv model computes them from w and ng when the instance leaves them out. Long nets carry estimated wire loads with the PDK's cparasitic element, which follows the capacitance corner.
