@@ -52,7 +52,7 @@ T {1/10 of each sink} 1010 -418 0 0 0.2 0.2 {}
 T {1/10 of M10} 1275 -245 0 0 0.2 0.2 {}
 T {steered input, ratio trimmed
 for its higher V_DS} 1425 -310 0 1 0.2 0.2 {}
-T {beta helper, keeps M13 saturated when starved} 1570 -538 0 0 0.2 0.2 {}
+T {beta helper, 32 um so ITAIL keeps 0.08 V on the bias mirror at ss_cold} 1570 -538 0 0 0.2 0.2 {}
 T {follower load, 5.2 kohm at tt} 1700 -150 0 0 0.2 0.2 {}
 T {ICM and PB reference} 2140 -965 0 0 0.4 0.4 {}
 T {ICM diode, 50 uA} 2250 -120 0 1 0.2 0.2 {}
@@ -87,18 +87,18 @@ T {follower drives the network's
 gate-bias resistors} 320 650 0 0 0.2 0.2 {}
 T {follower bias, 128 uA at tt} 310 202 0 0 0.2 0.2 {}
 T {CM amplifier} 620 55 0 0 0.4 0.4 {}
-T {62 uA tail at tt, CM loop margin 68 deg or more} 1040 212 0 0 0.2 0.2 {}
-T {sense input} 810 310 0 1 0.2 0.2 {}
+T {62 uA tail at tt, CM loop margin 60 deg or more} 1040 212 0 0 0.2 0.2 {}
+T {sense input, L 0.5 um for matching} 810 310 0 1 0.2 0.2 {}
 T {reference input} 1110 310 0 0 0.2 0.2 {}
 T {mirror diode} 840 715 0 1 0.2 0.2 {}
 T {mirror output} 1080 715 0 0 0.2 0.2 {}
-T {MOS cap, 2.3 pF at tt,
+T {MOS cap, 3.7 pF at tt,
 dominant CM pole} 1380 640 0 0 0.2 0.2 {}
 T {zero resistor in triode,
 1 kohm at tt} 1380 195 0 0 0.2 0.2 {}
 T {VOCM divider and CM sense load} 1710 55 0 0 0.4 0.4 {}
-T {VOCM 0.32 VDD, the sense ratio times 0.645 VDD} 2040 190 0 0 0.2 0.2 {}
-T {lower leg, VOCM 0.387 V at tt} 2030 560 0 0 0.2 0.2 {}
+T {VOCM 0.316 VDD, the sense ratio times 0.63 VDD} 2040 190 0 0 0.2 0.2 {}
+T {lower leg, VOCM 0.379 V at tt, 1 um wide for matching} 2030 560 0 0 0.2 0.2 {}
 T {0.15 pF decoupling} 1860 415 0 0 0.2 0.2 {}
 T {halves the sensed common mode for the PMOS pair} 2730 560 0 0 0.2 0.2 {}
 N -680 -820 -180 -820 {}
@@ -375,7 +375,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -160 -180 0 0 {name=M10 l=2u w=800u ng=80 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -180 0 0 {name=M12 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -180 0 1 {name=M11 l=0.5u w=1600u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -180 0 1 {name=M13 l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -480 0 0 {name=M14 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -480 0 0 {name=M14 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1560 -120 0 0 {name=R1 w=1e-6 l=20e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -180 0 1 {name=M15 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -180 0 0 {name=M16 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -397,16 +397,16 @@ C {sg13g2_pr/rhigh.sym} 3080 -720 0 0 {name=R2 w=0.5e-6 l=15e-6 model=rhigh spic
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -480 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -720 0 0 {name=M33 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3080 -300 0 0 {name=R3 w=1e-6 l=51.5e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {sg13g2_pr/rhigh.sym} 2000 260 0 0 {name=R4 w=0.5e-6 l=23.6e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {sg13g2_pr/rhigh.sym} 2000 500 0 0 {name=R5 w=0.5e-6 l=11.2e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} 2000 260 0 0 {name=R4 w=1e-6 l=48.6e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} 2000 500 0 0 {name=R5 w=1e-6 l=22.4e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1840 500 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 2700 500 0 0 {name=R6 w=0.5e-6 l=4e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} 2700 500 0 0 {name=R6 w=1e-6 l=8e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 230 0 0 {name=M34 l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 360 0 0 {name=M35 l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 360 0 1 {name=M36 l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 660 0 1 {name=M37 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M38 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 540 0 0 {name=M39 l=5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 360 0 0 {name=M35 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 360 0 1 {name=M36 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 660 0 1 {name=M37 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M38 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 540 0 0 {name=M39 l=5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 260 0 0 {name=M40 l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -680 -820 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -680 -40 0 0 {name=l2 sig_type=std_logic lab=VSS}

@@ -146,8 +146,8 @@ C {sg13g2_pr/rhigh.sym} -150 820 2 0 {name=R5 w=0.5e-6 l=18e-6 model=rhigh spice
 C {sg13g2_pr/rhigh.sym} 150 820 2 1 {name=R6 w=0.5e-6 l=18e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} -1050 -300 0 1 {name=R9 w=0.5e-6 l=18e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} 1050 -300 0 0 {name=R10 w=0.5e-6 l=18e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {sg13g2_pr/rhigh.sym} 300 -480 2 1 {name=R7 w=0.5e-6 l=8e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {sg13g2_pr/rhigh.sym} -300 -480 2 0 {name=R8 w=0.5e-6 l=8e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} 300 -480 2 1 {name=R7 w=1e-6 l=16e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} -300 -480 2 0 {name=R8 w=1e-6 l=16e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/cap_cpara.sym} -920 -190 0 0 {name=C7 model=cparasitic C=15f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 920 -190 0 1 {name=C8 model=cparasitic C=15f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -850 80 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
