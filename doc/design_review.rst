@@ -176,3 +176,59 @@ cases below are those measurements, with the run that now covers each.
      - Circuit changes of this issue (cause not isolated, design notes); the control-to-gain measurement prints six significant digits and requires its header
      - Run logs of every testbench at every corner; tests/run_tests.tcl
      - No fallback in the logs; smallest step 0.0206 dB (met)
+
+Review of the revised OTA and bias plan
+---------------------------------------
+
+The revised plan (split tail, constant-current cascode, tracking input
+common mode, resistor pull-up on VCAS, PMOS-input CM amplifier on a halved
+sense, balanced combiner) was reviewed by hand analysis against the
+specification and the limits. Where the reviewer's assumed device
+figures differ from the PDK's, the status gives the simulated figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Status
+   * - 1
+     - S follows a diode's V_GS, taken as V_th + 0.03 to 0.1 V with V_th near 0.5 V, so the stack, VCAS and VINCM would not fit at any corner
+     - blocker
+     - None needed: the L = 2 um floor devices have V_th 0.12 to 0.3 V, so SR sits at 0.20 to 0.29 V. The point on VCAS stands: at ss_cold it is within 1 mV of VDD, so the budget line V_tail + V_DS,in + V_GS,cas <= VDD - 0.06 V is not met there
+     - Row ota_headroom (power testbench) at every corner
+     - Smallest OTA margin 0.051 V, on the input pair at ss_cold, VCTRL 0.9 V (met, thin); VCAS budget line open
+   * - 2
+     - The beta helper stacks its V_GS on the ITAIL node, which leaves the bias mirror that sources ITAIL no room at ss_cold
+     - blocker
+     - Helper widened from 8 to 32 um
+     - DC point at ss_cold, VCTRL 0.9 V; ctrl and gain_max at ss_cold
+     - ITAIL node 0.88 V, the sourcing mirror 0.08 V above V_dsat (was 0.01 V); full-scale k 4.5 at ss_cold, range 14.5 dB (met)
+   * - 3
+     - The tail and sink mirror ratios (13.3:1 per side against 10:1) leave a 0.13 mA common-mode residue per side, so a step would throw the output common mode out of its window
+     - serious
+     - None: the steered input device runs at a higher V_DS than the tail, so its effective ratio is near 10:1 per side; the cascode current is 0.71 to 0.76 mA at both ends at tt. The residue during a step is set by the mirrors' speed, which the fast mirrors and the control filter handle
+     - Function testbench, rows step_cm_low, step_cm_high, step_cm_swing_up and step_cm_swing_down
+     - Excursion 0.050 V or less at every corner, 0.628 to 0.714 V at 1.08 V (met)
+   * - 4
+     - The CM amplifier's PMOS tail has 0.05 to 0.1 V at ss_cold
+     - serious
+     - Pair at L = 0.5 um
+     - Row ota_headroom; cm_loop_pm
+     - Tail 0.095 V or more above V_dsat at ss_cold, CM loop margin 61 deg or more (met)
+   * - 5
+     - The balun CS branch (3.5 mA into 170 ohm) has no headroom at ss_hot
+     - serious
+     - None: more headroom costs noise figure or S11, and the balun is not part of the OTA headroom row
+     - DC point at ss_hot (design notes)
+     - CS device 0.02 V above V_dsat at ss_hot (open, thin)
+   * - 6
+     - Halving the sensed common mode doubles the CM amplifier's offset at the output, so mismatch could push the output common mode out of its window
+     - minor
+     - CM pair at L = 0.5 um, mirror at L = 1 um, divider and sense resistors 1 um wide
+     - Power testbench, 20 mismatch samples at ss_cold and ss_hot
+     - 0.655 to 0.702 V over the samples, one sigma 12 mV (was 25 mV) (met)
