@@ -151,7 +151,7 @@ cases below are those measurements, with the run that now covers each.
      - blocker
      - Tracking input common mode, resistor pull-up for VCAS, PMOS-input CM amplifier, VOCM from a supply divider
      - Rows ota_headroom and ota_output_cm (power testbench)
-     - Smallest margin 0.055 V; output common mode 0.677 to 0.683 V at 1.08 V (met). The crossings ff at 85 C, 1.08 V and ss with bcs passives miss (listed)
+     - Smallest margin 0.055 V; output common mode 0.677 to 0.683 V at 1.08 V (met). The crossings ff at 85 C, 1.08 V (-0.010 V) and ss with bcs passives (0.022 V) miss (listed)
    * - 3
      - Output compression near -6.3 dBm against -4 dBm
      - minor (stretch)

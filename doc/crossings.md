@@ -14,10 +14,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 18.361 | dB | ss_cold vctrl=0.9 | 18.361 | 18.361 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 2.7237 | dB | ss_cold vctrl=0.9 | 2.7237 | 2.7237 | met on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.684 | dB | ss_cold vctrl=0.3 | -10.69 | -10.684 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.54 | dB | ss_cold vctrl=0.3 | -14.353 | -13.54 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 18.993 | dB | ss_cold vctrl=0.9 | 18.993 | 18.993 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 2.6584 | dB | ss_cold vctrl=0.9 | 2.6584 | 2.6584 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.684 | dB | ss_cold vctrl=0.3 | -10.704 | -10.684 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.537 | dB | ss_cold vctrl=0.3 | -14.459 | -13.537 | met on the schematic |
 
 ### ctrl
 
@@ -25,9 +25,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 13.886 | dB | ss_cold | 13.886 | 13.886 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.02156 | dB | ss_cold | 0.02156 | 0.02156 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 46.913 | deg | ss_cold | 46.913 | 46.913 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 14.485 | dB | ss_cold | 14.485 | 14.485 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.02306 | dB | ss_cold | 0.02306 | 0.02306 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 50.036 | deg | ss_cold | 50.036 | 50.036 | met on the schematic |
 
 ### noise
 
@@ -35,7 +35,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 6.2618 | dB | ss_cold vctrl=0.9 | 6.2618 | 6.2618 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 6.0452 | dB | ss_cold vctrl=0.9 | 6.0452 | 6.0452 | met on the schematic |
 
 ### power
 
@@ -43,9 +43,9 @@ Command: `signoff sim crossings/vga.toml power --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 15.762 | mW | ss_cold vctrl=0.9 | 15.762 | 15.762 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.055586 | V | ss_cold vctrl=0.3 | 0.055586 | 0.056808 | met on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.68341 | V | ss_cold vctrl=0.9 | 0.67866 | 0.68341 | met on the schematic |
+| Supply power at maximum gain | at most 28 | 15.851 | mW | ss_cold vctrl=0.9 | 15.851 | 15.851 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.050835 | V | ss_cold vctrl=0.9 | 0.050835 | 0.055634 | met on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.67655 | V | ss_cold vctrl=0.9 | 0.67396 | 0.67655 | met on the schematic |
 
 ### ota_k
 
@@ -53,8 +53,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.392 |  | ss_cold vctrl=0.3 | 1.392 | 1.392 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 28.016 | deg | ss_cold vctrl=0.3 | 22.339 | 28.016 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.4006 |  | ss_cold vctrl=0.3 | 1.4006 | 1.4006 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 27.947 | deg | ss_cold vctrl=0.3 | 21.194 | 27.947 | met on the schematic |
 
 ### loop
 
@@ -62,8 +62,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 105.07 | deg | ss_cold vctrl=0.9 | 105.07 | 121.66 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 66.953 | deg | ss_cold vctrl=0.45 | 66.953 | 69.872 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 102.31 | deg | ss_cold vctrl=0.9 | 102.31 | 121.59 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 61.187 | deg | ss_cold vctrl=0.45 | 61.187 | 66.036 | met on the schematic |
 
 ### startup
 
@@ -71,8 +71,8 @@ Command: `signoff sim crossings/vga.toml startup --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 52.981 | ns | ss_cold vctrl=0.3 | 29.331 | 52.981 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 3.8399e-05 | % | ss_cold ramp=100n vctrl=0.9 | 7.1383e-09 | 3.8399e-05 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 52.314 | ns | ss_cold vctrl=0.3 | 30.098 | 52.314 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 1.3109e-05 | % | ss_cold ramp=100n vctrl=0.9 | 4.6301e-08 | 1.3109e-05 | met on the schematic |
 
 ## ff_hot_low
 
@@ -82,10 +82,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 18.952 | dB | ff_hot_low vctrl=0.9 | 18.952 | 18.952 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.2921 | dB | ff_hot_low vctrl=0.9 | 1.2921 | 1.2921 | met on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.171 | dB | ff_hot_low vctrl=0.3 | -10.743 | -10.171 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.995 | dB | ff_hot_low vctrl=0.3 | -14.276 | -13.995 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 19.159 | dB | ff_hot_low vctrl=0.9 | 19.159 | 19.159 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.2379 | dB | ff_hot_low vctrl=0.9 | 1.2379 | 1.2379 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.173 | dB | ff_hot_low vctrl=0.3 | -10.776 | -10.173 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.973 | dB | ff_hot_low vctrl=0.3 | -14.217 | -13.973 | met on the schematic |
 
 ### ctrl
 
@@ -93,9 +93,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 13.589 | dB | ff_hot_low | 13.589 | 13.589 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0177 | dB | ff_hot_low | 0.0177 | 0.0177 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 46.569 | deg | ff_hot_low | 46.569 | 46.569 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 13.554 | dB | ff_hot_low | 13.554 | 13.554 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0162 | dB | ff_hot_low | 0.0162 | 0.0162 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 47.562 | deg | ff_hot_low | 47.562 | 47.562 | met on the schematic |
 
 ### noise
 
@@ -103,7 +103,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.0234 | dB | ff_hot_low vctrl=0.9 | 7.0234 | 7.0234 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 6.9298 | dB | ff_hot_low vctrl=0.9 | 6.9298 | 6.9298 | met on the schematic |
 
 ### power
 
@@ -111,9 +111,9 @@ Command: `signoff sim crossings/vga.toml power --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 21.361 | mW | ff_hot_low vctrl=0.9 | 21.361 | 21.361 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | -0.01147 | V | ff_hot_low vctrl=0.3 | -0.01147 | 0.0090061 | missed on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.68896 | V | ff_hot_low vctrl=0.3 | 0.68882 | 0.68896 | met on the schematic |
+| Supply power at maximum gain | at most 28 | 21.497 | mW | ff_hot_low vctrl=0.9 | 21.497 | 21.497 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | -0.0099751 | V | ff_hot_low vctrl=0.3 | -0.0099751 | 0.0090061 | missed on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.68098 | V | ff_hot_low vctrl=0.3 | 0.67976 | 0.68098 | met on the schematic |
 
 ### ota_k
 
@@ -121,8 +121,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.8257 |  | ff_hot_low vctrl=0.3 | 1.8257 | 1.8257 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 20.107 | deg | ff_hot_low vctrl=0.3 | 13.793 | 20.107 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.859 |  | ff_hot_low vctrl=0.3 | 1.859 | 1.859 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 19.954 | deg | ff_hot_low vctrl=0.3 | 13.372 | 19.954 | met on the schematic |
 
 ### loop
 
@@ -130,8 +130,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 106.11 | deg | ff_hot_low vctrl=0.9 | 106.11 | 138.82 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 84.062 | deg | ff_hot_low vctrl=0.3 | 84.062 | 88.961 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 104.98 | deg | ff_hot_low vctrl=0.9 | 104.98 | 137.1 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 81.337 | deg | ff_hot_low vctrl=0.3 | 81.337 | 88.901 | met on the schematic |
 
 ### startup
 
@@ -139,8 +139,8 @@ Command: `signoff sim crossings/vga.toml startup --corner ff_hot_low --samples 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 68.491 | ns | ff_hot_low vctrl=0.3 | 42.757 | 68.491 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 1.4489e-07 | % | ff_hot_low ramp=100n vctrl=0.3 | 2.2491e-08 | 1.4489e-07 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 68.454 | ns | ff_hot_low vctrl=0.3 | 43.033 | 68.454 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 9.6362e-08 | % | ff_hot_low ramp=100n vctrl=0.3 | 5.3569e-09 | 9.6362e-08 | met on the schematic |
 
 ## ss_bcs_hot
 
@@ -150,10 +150,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 17.332 | dB | ss_bcs_hot vctrl=0.9 | 17.332 | 17.332 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.5703 | dB | ss_bcs_hot vctrl=0.9 | 1.5703 | 1.5703 | met on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.384 | dB | ss_bcs_hot vctrl=0.3 | -10.829 | -10.384 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.971 | dB | ss_bcs_hot vctrl=0.3 | -15.241 | -13.971 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 17.596 | dB | ss_bcs_hot vctrl=0.9 | 17.596 | 17.596 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.5034 | dB | ss_bcs_hot vctrl=0.9 | 1.5034 | 1.5034 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.385 | dB | ss_bcs_hot vctrl=0.3 | -10.864 | -10.385 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.967 | dB | ss_bcs_hot vctrl=0.3 | -15.305 | -13.967 | met on the schematic |
 
 ### ctrl
 
@@ -161,9 +161,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 14.541 | dB | ss_bcs_hot | 14.541 | 14.541 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0415 | dB | ss_bcs_hot | 0.0415 | 0.0415 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 52.244 | deg | ss_bcs_hot | 52.244 | 52.244 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 14.729 | dB | ss_bcs_hot | 14.729 | 14.729 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0394 | dB | ss_bcs_hot | 0.0394 | 0.0394 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 53.784 | deg | ss_bcs_hot | 53.784 | 53.784 | met on the schematic |
 
 ### noise
 
@@ -171,7 +171,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.5754 | dB | ss_bcs_hot vctrl=0.9 | 7.5754 | 7.5754 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.448 | dB | ss_bcs_hot vctrl=0.9 | 7.448 | 7.448 | met on the schematic |
 
 ### power
 
@@ -179,9 +179,9 @@ Command: `signoff sim crossings/vga.toml power --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 18.982 | mW | ss_bcs_hot vctrl=0.9 | 18.982 | 18.982 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.027544 | V | ss_bcs_hot vctrl=0.9 | 0.027544 | 0.035833 | missed on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.67367 | V | ss_bcs_hot vctrl=0.9 | 0.67 | 0.67367 | met on the schematic |
+| Supply power at maximum gain | at most 28 | 19.101 | mW | ss_bcs_hot vctrl=0.9 | 19.101 | 19.101 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.022117 | V | ss_bcs_hot vctrl=0.9 | 0.022117 | 0.035724 | missed on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.66968 | V | ss_bcs_hot vctrl=0.9 | 0.66826 | 0.66968 | met on the schematic |
 
 ### ota_k
 
@@ -189,8 +189,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.4784 |  | ss_bcs_hot vctrl=0.3 | 1.4784 | 1.4784 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 22.336 | deg | ss_bcs_hot vctrl=0.3 | 15.996 | 22.336 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.4915 |  | ss_bcs_hot vctrl=0.3 | 1.4915 | 1.4915 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 22.25 | deg | ss_bcs_hot vctrl=0.3 | 15.422 | 22.25 | met on the schematic |
 
 ### loop
 
@@ -198,8 +198,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 108.36 | deg | ss_bcs_hot vctrl=0.9 | 108.36 | 136.61 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 83.407 | deg | ss_bcs_hot vctrl=0.45 | 83.407 | 86.022 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 107.55 | deg | ss_bcs_hot vctrl=0.9 | 107.55 | 136.55 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 81.472 | deg | ss_bcs_hot vctrl=0.3 | 81.472 | 86.746 | met on the schematic |
 
 ### startup
 
@@ -207,8 +207,8 @@ Command: `signoff sim crossings/vga.toml startup --corner ss_bcs_hot --samples 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 46.248 | ns | ss_bcs_hot vctrl=0.9 | 26.697 | 46.248 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 6.8062e-08 | % | ss_bcs_hot ramp=20u vctrl=0.9 | 3.6358e-08 | 6.8062e-08 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 46.704 | ns | ss_bcs_hot vctrl=0.9 | 30.87 | 46.704 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 4.7876e-08 | % | ss_bcs_hot ramp=20u vctrl=0.9 | 1.0287e-08 | 4.7876e-08 | met on the schematic |
 
 ## ff_wcs_cold
 
@@ -218,10 +218,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ff_wcs_cold --samples 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 23.431 | dB | ff_wcs_cold vctrl=0.9 | 23.431 | 23.431 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 2.1401 | dB | ff_wcs_cold vctrl=0.9 | 2.1401 | 2.1401 | met on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.598 | dB | ff_wcs_cold vctrl=0.3 | -10.728 | -10.598 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.411 | dB | ff_wcs_cold vctrl=0.3 | -13.866 | -13.411 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 23.726 | dB | ff_wcs_cold vctrl=0.9 | 23.726 | 23.726 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 2.0862 | dB | ff_wcs_cold vctrl=0.9 | 2.0862 | 2.0862 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.599 | dB | ff_wcs_cold vctrl=0.3 | -10.746 | -10.599 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.377 | dB | ff_wcs_cold vctrl=0.3 | -13.799 | -13.377 | met on the schematic |
 
 ### ctrl
 
@@ -229,9 +229,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 15.99 | dB | ff_wcs_cold | 15.99 | 15.99 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0301 | dB | ff_wcs_cold | 0.0301 | 0.0301 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 52.909 | deg | ff_wcs_cold | 52.909 | 52.909 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 16.24 | dB | ff_wcs_cold | 16.24 | 16.24 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0293 | dB | ff_wcs_cold | 0.0293 | 0.0293 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 54.549 | deg | ff_wcs_cold | 54.549 | 54.549 | met on the schematic |
 
 ### noise
 
@@ -239,7 +239,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 5.1561 | dB | ff_wcs_cold vctrl=0.9 | 5.1561 | 5.1561 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 5.0678 | dB | ff_wcs_cold vctrl=0.9 | 5.0678 | 5.0678 | met on the schematic |
 
 ### power
 
@@ -247,9 +247,9 @@ Command: `signoff sim crossings/vga.toml power --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 24.726 | mW | ff_wcs_cold vctrl=0.9 | 24.726 | 24.726 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.090783 | V | ff_wcs_cold vctrl=0.3 | 0.090783 | 0.091229 | met on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.875 | V | ff_wcs_cold vctrl=0.9 | 0.87282 | 0.875 | missed on the schematic |
+| Supply power at maximum gain | at most 28 | 24.831 | mW | ff_wcs_cold vctrl=0.9 | 24.831 | 24.831 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.072563 | V | ff_wcs_cold vctrl=0.9 | 0.072563 | 0.080375 | met on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.85454 | V | ff_wcs_cold vctrl=0.9 | 0.85364 | 0.85454 | missed on the schematic |
 
 ### ota_k
 
@@ -257,8 +257,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.6667 |  | ff_wcs_cold vctrl=0.3 | 1.6667 | 1.6667 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 24.16 | deg | ff_wcs_cold vctrl=0.3 | 16.581 | 24.16 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.6773 |  | ff_wcs_cold vctrl=0.3 | 1.6773 | 1.6773 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 24.116 | deg | ff_wcs_cold vctrl=0.3 | 16.118 | 24.116 | met on the schematic |
 
 ### loop
 
@@ -266,8 +266,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 88.552 | deg | ff_wcs_cold vctrl=0.9 | 88.552 | 122.87 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 61.406 | deg | ff_wcs_cold vctrl=0.45 | 61.406 | 68.481 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 86.704 | deg | ff_wcs_cold vctrl=0.9 | 86.704 | 122.22 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 57.174 | deg | ff_wcs_cold vctrl=0.45 | 57.174 | 64.943 | met on the schematic |
 
 ### startup
 
@@ -275,5 +275,5 @@ Command: `signoff sim crossings/vga.toml startup --corner ff_wcs_cold --samples 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 42.197 | ns | ff_wcs_cold vctrl=0.3 | 10.319 | 42.197 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 5.5639e-06 | % | ff_wcs_cold ramp=100n vctrl=0.9 | 1.1665e-07 | 5.5639e-06 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 42.041 | ns | ff_wcs_cold vctrl=0.3 | 10.312 | 42.041 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 3.1384e-06 | % | ff_wcs_cold ramp=100n vctrl=0.9 | 1.1191e-07 | 3.1384e-06 | met on the schematic |

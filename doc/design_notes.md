@@ -74,4 +74,4 @@ The phase span of 105 to 117 deg and the headroom misses of the first landing we
 | Target | Best figure | Why |
 |---|---|---|
 | Output 1 dB compression of -4 dBm at 2 GHz, maximum gain (stretch) | About -5.2 dBm out: gain 19.80 dB at -25 dBm in against 20.82 dB AC, then 17.84 dB at -20 dBm (`make compression`, transient at tt, schematic) | The input pair runs at gm/Id 13 at full scale and steers fully near -20 dBm in. Degeneration or a higher overdrive would need 0.05 to 0.1 V more of the 1.08 V stack, which has 0.055 V to spare |
-| Headroom at the crossings ff, 85 C, 1.08 V and ss with bcs passives, 85 C, 1.08 V | -0.011 V and 0.028 V (`make crossings`, listed in signoff/pending) | See doc/crossings.md and the pending list |
+| Headroom at the crossings ff, 85 C, 1.08 V and ss with bcs passives, 85 C, 1.08 V | -0.010 V and 0.022 V (`make crossings`, listed in signoff/pending) | See doc/crossings.md and the pending list |
