@@ -27,40 +27,50 @@ The bias turns VCTRL into the OTA tail current between a floor and a full-scale 
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from `signoff run signoff/vga.toml` as `make test` runs it. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples.
+All figures come from the schematic (no layout is extracted yet), from the `signoff run signoff/vga.toml` of `.ci/run` in a fresh clone on the commit that last changed a circuit, testbench or limit (SIGNOFF OPEN, CI duration 217 s on 8 cores). The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples at tt.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 13.2 dB | 12.9 dB | met |
-| Maximum gain at 2 GHz | >= 12 dB | 19.7 dB | 17.3 dB | met |
-| Gain control range at 2 GHz | >= 12 dB | 13.3 dB | 12.8 dB | met |
-| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.027 dB | 0.001 dB | met |
-| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 107 deg | 117 deg | open |
-| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 1.6 dB | 2.4 dB | met |
-| S11, 1 to 2.5 GHz, both gain ends | <= -9 dB | -10.3 dB | -10.0 dB | met |
-| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.1 dB | -10.4 dB | met |
-| Noise figure at 2 GHz, maximum gain | <= 8 dB | 6.7 dB | 7.9 dB | met |
-| Supply power at maximum gain (typical only) | <= 28 mW | 19.3 mW | | met |
-| Differential loop phase margin, five control voltages | >= 45 deg | 89 deg | 83 deg | met |
-| Common-mode loop phase margin, five control voltages | >= 45 deg | 70 deg | 66 deg | met |
-| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 172 ns | 268 ns | met |
-| Maximum gain, 20 mismatch samples | >= 12 dB | | 17.6 dB | met |
-| Gain control range, 20 mismatch samples | >= 12 dB | | 12.1 dB | met |
+| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 16.0 dB | 14.8 dB | met |
+| Maximum gain at 2 GHz | >= 12 dB | 21.1 dB | 18.4 dB | met |
+| Gain control range at 2 GHz | >= 12 dB | 15.6 dB | 14.5 dB | met |
+| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.027 dB | 0.020 dB | met |
+| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 54.8 deg | 59.4 deg | met |
+| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 1.73 dB | 2.66 dB | met |
+| S11, 1 to 2.5 GHz, both gain ends | <= -9 dB | -10.5 dB | -10.1 dB | met |
+| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.8 dB | -12.8 dB | met |
+| Noise figure at 2 GHz, maximum gain | <= 8 dB | 6.16 dB | 7.33 dB | met |
+| Supply power at maximum gain (typical only) | <= 28 mW | 21.9 mW | | met |
+| Differential loop phase margin, five control voltages | >= 45 deg | 95 deg | 88 deg | met |
+| Common-mode loop phase margin, five control voltages | >= 45 deg | 69 deg | 61 deg | met |
+| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 39 ns | 52 ns | met |
+| Maximum gain, 20 mismatch samples | >= 12 dB | | 19.4 dB | met |
+| Gain control range, 20 mismatch samples | >= 12 dB | | 13.8 dB | met |
 | Model against transistors, gain at five control voltages | <= 0.5 dB | | | not built |
 | Output 1 dB compression (stretch, model) | >= -4 dBm | | | not built |
 | Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | | | not built |
 | OTA core area (stretch) | reported | | | not drawn |
 
+The 2 GHz gain is 5.4 dB at VCTRL 0.3 V and 20.8 dB at 0.9 V from the AC S-parameter testbench at tt (`make sim`). The output 1 dB compression point is near -5.2 dBm at tt from `make compression`, a transistor transient, against the -4 dBm stretch target.
+
 The project adds rows of its own in signoff/vga.toml:
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
+| Real part of k = Gm Zf at 2 GHz, minimum gain, OTA outputs AC-shorted | >= 1.2 | 1.59 | 1.40 | met |
+| Phase lag of the OTA's short-circuit Gm at 2 GHz, both ends | within 30 deg | 22.9 deg | 27.9 deg | met |
+| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | 0.074 V | 0.051 V | met |
+| OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.673 to 0.677 V | met |
+| Gain step, lowest 2 GHz output against the lower end's, both ways | >= -1 dB | -0.058 dB | -0.062 dB | met |
+| Gain step, settling within 0.5 dB, up and down | <= 100 ns | 36 and 73 ns | 85 ns | met |
+| Gain step, OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.628 to 0.714 V | met |
+| Gain step, output common-mode excursion from its final value | <= 0.06 V | 0.045 V | 0.050 V | met |
+| Combiner common-mode gain against differential gain at 2 GHz | <= -20 dB | -31.0 dB | -30.7 dB | met |
+| Envelope method on a synthetic 2 GHz step (ten rows) | see signoff/vga.toml | | | met |
 | Noise-figure method on a matched 3 dB pad, against 1 + T/290 K | within 0.02 dB | 0.000 dB | 0.000 dB | met |
-| Tail current after a 100 ns and a 20 us supply ramp, against the conducting operating point | <= 2% | 0.000% | 0.000% | met |
-| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | 0.031 V | -0.126 V | open |
-| OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.732 V | open |
+| Tail reference after a 100 ns and a 20 us supply ramp, against the conducting operating point | <= 2% | 0.000% | 0.000% | met |
 
-The pad check reads 3.09 dB at 27 C and 3.49 dB at 85 C. Open rows, each with its reason, are listed in signoff/pending, and doc/design_review.rst traces each review finding to its run.
+The pad check reads 3.09 dB at 27 C and 3.49 dB at 85 C. Open items, each with its reason, are listed in signoff/pending; two crossings outside CI miss the headroom row (doc/crossings.md). doc/design_review.rst traces each review finding to its run, and doc/design_notes.md keeps the design failures met and the targets missed.
 
 ## Tools
 
