@@ -1,15 +1,15 @@
 # Design notes
 
-Each entry is a design failure met while building the amplifier, with its cause and the fix taken. Figures come from the schematic, from the block testbench or the `signoff sim` run named in the entry.
+Each entry is a design failure met while building the amplifier, with its cause and the fix taken. Figures come from the schematic, from the `signoff sim`, `make crossings` or `make compression` run named in the entry; entries met on block testbenches that are not kept in the project give no figure.
 
 ## Balun
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The CG bias pin ICG sat at 1.05 V at tt and 1.17 V at ss_cold, above what the bias cell can source | The CG replica stacks V_GS and I·R_s, and 250 ohm at 1.76 mA is too much | Wider CG fingers at a lower density, a replica ratio of 24 and R_s = 222 ohm (ICG 0.88 V at ss_cold) |
+| The CG bias pin ICG sat above what the bias cell can source at tt and ss_cold | The CG replica stacks V_GS and I·R_s, and 250 ohm at 1.76 mA was too much | Wider CG fingers at a lower density, a replica ratio of 24 and R_s = 222 ohm |
 | Changing the CG finger count did not change its current | The ratio of the replica's source resistor units sets the current, not the fingers | Finger count kept equal to the number of parallel times series resistor units |
-| OUTP 1.2 dB larger than OUTN | CG gain includes gmb and gds, and the CS gate coupling divider loses signal | More CS fingers and a larger CS gate coupling capacitor |
-| Input resistance fell to 31 to 33 ohm at ss_cold and ff_cold | CG transconductance too high at the fast and cold corners | CG current reduced and R_s set again |
+| OUTP larger than OUTN | CG gain includes gmb and gds, and the CS gate coupling divider loses signal | More CS fingers and a larger CS gate coupling capacitor |
+| Input resistance fell well under 50 ohm at ss_cold and ff_cold | CG transconductance too high at the fast and cold corners | CG current reduced and R_s set again |
 | Whole-amplifier NF 8.54 dB at tt and 9.86 dB at ss_hot (`signoff sim signoff/vga.toml noise`) | The OTA's input-referred noise, divided by the balun gain squared, was about two thirds of F - 1, and R_b = 190 ohm gave too little gain in front of it | CG load raised to 320 ohm and the CS device to 2.5 mA, which moved NF to 6.76 dB at tt and 7.98 dB at ss_hot. This sets R_b/Zf at 0.43 against the plan's 0.25, and the range still held |
 | A wider uncascoded CS device took S11 to -8.9 dB | Its Miller capacitance loads the input node | A CS cascode (M5) with a replica (M6), which also holds the CS mirror at the CS drain voltage |
 
@@ -36,17 +36,17 @@ Each entry is a design failure met while building the amplifier, with its cause 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| k(0.3 V) of 2.31 in the first cut | The floor-current copy at L = 0.5 um in weak inversion carried 44% too much from its drain-voltage dependence | NMOS mirrors at L = 2 um in stronger inversion |
-| ICM at 54.8 uA instead of 50 uA | The same effect in the IBIAS mirror at L = 1 um | L = 2 um |
-| k spread from 1.31 to 1.85 over the corners | The drain voltage of the L = 0.13 um replica followed VDD, which changes its current as much as n·U_T·ln K does | L = 0.5 um cascodes hold both replica devices at the same V_DS, spread now 1.45 to 1.59 |
-| monotonic failed at ss_cold (-0.022 dB smallest step) | The steering pair was fully steered over the bottom fifth of the range, so the gain was flat there and numerical ripple made a negative step | Degenerated pair at L = 0.5 um and a divider of 10/11, which spreads the transition over 0.42 to 0.70 V at tt and keeps less than 1% unsteered at both ends at 85 C |
-| The tail cascode of the steering pair went into triode (V_DS 0.06 V) once the pair was degenerated | Its gate shared VMID with the pair | Cascodes removed and the pair moved to L = 0.5 um |
+| k(0.3 V) far above its target in the first cut | The floor-current copy at L = 0.5 um in weak inversion carried too much current from its drain-voltage dependence | NMOS mirrors at L = 2 um in stronger inversion |
+| ICM about 10% above 50 uA | The same effect in the IBIAS mirror at L = 1 um | L = 2 um |
+| k spread widely over the corners | The drain voltage of the L = 0.13 um replica followed VDD, which changes its current as much as n·U_T·ln K does | L = 0.5 um cascodes hold both replica devices at the same V_DS |
+| monotonic failed at ss_cold (-0.022 dB smallest step) | The steering pair was fully steered over the bottom fifth of the range, so the gain was flat there and numerical ripple made a negative step | Degenerated pair at L = 0.5 um and a divider of 10/11, which spreads the transition over the middle of the range |
+| The tail cascode of the steering pair went into triode once the pair was degenerated | Its gate shared VMID with the pair | Cascodes removed and the pair moved to L = 0.5 um |
 
 ## Combiner
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Follower gain 0.53 at 2 GHz instead of about 0.8 | RF on the follower output and on the output node reached the high-impedance mirror diodes through the Cgd of the wide sink and top-up devices | RC filters on the mirror gates (R4 with C9, R5 with C10) |
+| Follower gain well under its expected 0.8 at 2 GHz | RF on the follower output and on the output node reached the high-impedance mirror diodes through the Cgd of the wide sink and top-up devices | RC filters on the mirror gates (R4 with C9, R5 with C10) |
 | S22 of -9.4 dB at 1 GHz | The CD device's 1/gm of 28 ohm in series with the 10 pF output DC block, -j16 ohm at 1 GHz | CD current cut to 1.6 mA (about 45 ohm), the PMOS top-up carries the rest, DC block raised to 16.8 pF |
 | The combiner passed the OTA's output common mode at 2 GHz, so the OTA load on the OTAN side gave 20% of the output noise at ss_hot and its twin under 2% | The CD path from OTAP and the follower plus CS path from OTAN had unequal gains | Balanced paths (`comb_cm` testbench, common mode to differential -28 dB or better over 1 to 2.5 GHz) |
 | A CD path balanced against the CS path lost about 6 dB of gain | The CD device's gm also sets the output conductance | A 3:1 PMOS mirror from OTAP carries the rest of the non-inverting current beside the CD device |
