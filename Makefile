@@ -3,6 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python
 
 CELLS := balun ota_core ota_net combiner bias
 WRITERS := balun_sch bias_sch
@@ -10,9 +12,9 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists sim test unit signoff crossings compression clean
+.PHONY: all schematics netlists layout extracted layout-png sim test unit signoff crossings compression clean
 
-all: schematics netlists
+all: schematics netlists layout extracted
 
 # Write the generated schematics afresh; sign-off compares them with the
 # committed ones in cells/
@@ -20,7 +22,11 @@ schematics:
 	@mkdir -p build/sch
 	for writer in $(WRITERS); do tclsh cells/$$writer.tcl build/sch || exit 1; done
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/ota_replicas.inc
+
+# Replicas of the OTA devices for the headroom testbench
+build/ota_replicas.inc: build/ota_core.spice tools/ota_replicas.tcl
+	tclsh tools/ota_replicas.tcl $< $@
 
 # Netlist one leaf cell; xschem runs with a home in build/, because it exits 1
 # with no netlist when ~/.xschem is missing and writes it at / when HOME is empty
@@ -33,6 +39,32 @@ build/%.spice: cells/%.sch | build
 
 build:
 	mkdir -p build
+
+# OTA core layout: Magic draws it, then the resistor implant layers that
+# Magic leaves out are added. Magic exits 0 on a script error, so the GDS is
+# removed first and its absence is the failure.
+layout: build/layout/ota_core.gds
+
+build/layout/ota_core.gds: layout/ota_core.tcl layout/finish_gds.py | build
+	@mkdir -p build/layout $(XSCHEM_HOME)
+	rm -f build/layout/ota_core_magic.gds $@
+	HOME=$(XSCHEM_HOME) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl \
+	  > build/layout/magic.log 2>&1 < /dev/null
+	@test -s build/layout/ota_core_magic.gds || \
+	  { grep -i -B2 -A2 error build/layout/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/ota_core_magic.gds $@
+
+# Extracted core for the VGA's testbenches: Magic's netlist, matched to the
+# schematic by signoff extract, with its parallel fingers merged
+extracted: build/ota_core_extracted.spice
+
+build/ota_core_extracted.spice: build/layout/ota_core.gds build/ota_core.spice tools/merge_fingers.tcl
+	signoff extract signoff/ota_core.toml ota_core
+	tclsh tools/merge_fingers.tcl build/extracted/ota_core.spice $@
+
+# Picture of the layout for the README, committed with this generator
+layout-png: layout
+	$(PYTHON_EXE) layout/render_png.py build/layout/ota_core.gds doc/ota_core_layout.png
 
 # Main job: gain steps and the 2 GHz gain at both control ends, typical corner
 # signoff sim judges the rows held at 1.08 V only (step_cm_high, ota_output_cm)
@@ -48,6 +80,7 @@ sim: all
 
 unit:
 	tclsh tests/run_tests.tcl
+	$(PYTHON_EXE) tests/layout_rules_test.py
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -6,15 +6,13 @@
 xnet BP BN INPN INNN OUTP OUTN XP XN CGP CGN CMSN VINCM VCAS VSS ota_net
 xcore INPC INNC OUTPC OUTNC XP XN CGP CGN CMSC VINCM VCAS TAIL TAILF ICAS ICM VDD VSS ota_core
 
-* wire loads between core and network
+* wire loads between the drawn core's port edges and the network; the
+* X nodes and cascode gates run inside the core, whose extracted netlist
+* carries their wiring
 xwoutp OUTP VSS cparasitic C=10f
 xwoutn OUTN VSS cparasitic C=10f
 xwinp INPC VSS cparasitic C=10f
 xwinn INNC VSS cparasitic C=10f
-xwxp XP VSS cparasitic C=8f
-xwxn XN VSS cparasitic C=8f
-xwcgp CGP VSS cparasitic C=5f
-xwcgn CGN VSS cparasitic C=5f
 xwcms CMSC VSS cparasitic C=5f
 .ends
 

@@ -37,6 +37,9 @@ T {matches R3} 530 245 0 1 0.2 0.2 {}
 T {1.36 pF at tt, well above
 the cascode Cgs} -250 590 0 1 0.2 0.2 {}
 T {matches C5} 250 590 0 0 0.2 0.2 {}
+T {neutralizes the input pair's C_gd
+and drain-strip fringe, 27 fF at tt} -320 395 0 1 0.2 0.2 {}
+T {matches C12} 320 395 0 0 0.2 0.2 {}
 T {58.6 kohm at tt, corner near 2 MHz with C5} -180 868 0 1 0.2 0.2 {}
 T {matches R5} 180 868 0 0 0.2 0.2 {}
 T {sense centre route} 20 -455 0 0 0.2 0.2 {}
@@ -77,7 +80,8 @@ N -850 0 -850 50 {}
 N -850 110 -850 130 {}
 N -550 0 -550 230 {}
 N -550 290 -550 340 {}
-N -450 540 -150 540 {}
+N -450 540 -300 540 {}
+N -300 540 -150 540 {}
 N -150 540 -150 570 {}
 N -150 630 -150 660 {}
 N -150 760 -150 790 {}
@@ -109,7 +113,8 @@ N 850 0 850 50 {}
 N 850 110 850 130 {}
 N 550 0 550 230 {}
 N 550 290 550 340 {}
-N 150 540 450 540 {}
+N 150 540 300 540 {}
+N 300 540 450 540 {}
 N 150 540 150 570 {}
 N 150 630 150 660 {}
 N 150 760 150 790 {}
@@ -117,6 +122,10 @@ N 150 760 450 760 {}
 N 150 850 150 900 {}
 N -150 660 150 760 {}
 N -150 760 150 660 {}
+N -300 0 -300 390 {}
+N -300 450 300 540 {}
+N 300 0 300 390 {}
+N 300 450 -300 540 {}
 C {devices/iopin.sym} -2100 -680 0 0 {name=p_bp lab=BP}
 C {devices/iopin.sym} -2100 -640 0 0 {name=p_bn lab=BN}
 C {devices/iopin.sym} -2100 -600 0 0 {name=p_inp lab=INP}
@@ -140,6 +149,8 @@ C {sg13g2_pr/cap_cmim.sym} -980 80 2 0 {name=C3 model=cap_cmim w=38.5e-6 l=38.5e
 C {sg13g2_pr/cap_cmim.sym} 980 80 2 1 {name=C4 model=cap_cmim w=38.5e-6 l=38.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -150 600 0 1 {name=C5 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 150 600 0 0 {name=C6 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 420 0 0 {name=C12 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 420 0 1 {name=C13 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} -550 260 2 0 {name=R3 w=0.5e-6 l=1.8e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} 550 260 2 1 {name=R4 w=0.5e-6 l=1.8e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} -150 820 2 0 {name=R5 w=0.5e-6 l=18e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
