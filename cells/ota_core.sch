@@ -97,8 +97,8 @@ dominant CM pole} 1380 640 0 0 0.2 0.2 {}
 T {zero resistor in triode,
 1 kohm at tt} 1380 195 0 0 0.2 0.2 {}
 T {VOCM divider and CM sense load} 1710 55 0 0 0.4 0.4 {}
-T {VOCM 0.316 VDD, the sense ratio times 0.63 VDD} 2040 190 0 0 0.2 0.2 {}
-T {lower leg, VOCM 0.379 V at tt, 1 um wide for matching} 2030 560 0 0 0.2 0.2 {}
+T {VOCM 0.312 VDD, the sense ratio times 0.62 VDD} 2040 190 0 0 0.2 0.2 {}
+T {lower leg, VOCM 0.374 V at tt, 1 um wide for matching} 2030 560 0 0 0.2 0.2 {}
 T {0.15 pF decoupling} 1860 415 0 0 0.2 0.2 {}
 T {halves the sensed common mode for the PMOS pair} 2730 560 0 0 0.2 0.2 {}
 N -680 -820 -180 -820 {}
@@ -398,7 +398,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -480 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -720 0 0 {name=M33 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3080 -300 0 0 {name=R3 w=1e-6 l=51.5e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} 2000 260 0 0 {name=R4 w=1e-6 l=48.6e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {sg13g2_pr/rhigh.sym} 2000 500 0 0 {name=R5 w=1e-6 l=22.4e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} 2000 500 0 0 {name=R5 w=1e-6 l=22e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1840 500 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2700 500 0 0 {name=R6 w=1e-6 l=8e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 230 0 0 {name=M34 l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}

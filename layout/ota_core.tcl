@@ -380,7 +380,7 @@ row replica_p [list [list mos {M21 p 16 1 4 TR VDD TR}] [list mos {M22 p 16 1 4 
 row resistor_a [list [list res {R3 rppd 1 51.5 XT SR}] [list res {R1 rppd 1 20 TG VSS}] \
         [list res {R6 rhigh 1 8 CMS VSS}]] \
     {{VSS 0.6} {XT 0.4} {SR 0.4} {TG 0.4} {CMS 0.4}}
-row resistor_b [list [list res {R4 rhigh 1 48.6 VDD VOCM}] [list res {R5 rhigh 1 22.4 VOCM VSS}] \
+row resistor_b [list [list res {R4 rhigh 1 48.6 VDD VOCM}] [list res {R5 rhigh 1 22 VOCM VSS}] \
         [list res {R2 rhigh 0.5 15 VDD VCAS}]] \
     {{VSS 0.6} {VDD 0.6} {VOCM 0.4} {VCAS 0.4}}
 

@@ -53,6 +53,20 @@ Each entry is a design failure met while building the amplifier, with its cause 
 | A pure mirror path lagged 36 deg against 19 deg for the OTAN path | The wide PMOS's overlap capacitance and the Miller effect at the mirror node | The mirror carries about half the OTAP current and the CD device the rest, so the blended phase matches |
 | CS current 5.3 mA at ss_hot in the old bias chain | Replica mirrors at different V_DS | One reference diode biases the CS device and the mirror as multiples of itself |
 
+## OTA core layout
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 1098 Metal2 spacing errors (M2.b) inside the generated devices | From L = 0.5 um the generator's Metal2 on the fingers ends 0.15 um below its own gate bar | The finger via coverage is shortened by 0.24 um for those lengths |
+| Contact-bar errors (CntB.a1, CntB.b) where two units shared a ring edge | Rings of different heights place their contacts on different grids, and the overlapping cuts merge into bars | Units of unequal ring height stand 0.9 um apart, joined by Metal1 along the bottom ring |
+| LVS found no resistor | Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, and its resistor body is the POLYRES marker, not GatPoly | layout/finish_gds.py adds both layers over the poly and the marker, 0.18 um beyond them |
+| Metal2 minimum area (M2.d) at the 0.5 um rhigh's terminals and at single 0.13 um fingers' gate bars | The generated pads are 0.13 um2 | Metal2 patches widen them |
+| Gm at the floor lagged 30.1 deg at tt and 33.2 deg at ss_cold with the first drawn core (`signoff sim signoff/vga.toml ota_k`, extracted) | Channel tracks and spines put XP beside INP (9.4 fF) and beside its own cascode gate (11.3 fF), and the input pair's C_gd with its drain-strip fringe fed the X node at the floor current | Shields between an input, X node or output and the gate it feeds back to, spines 2.1 um apart, finger Metal2 only where the straps land, and 27 fF cross-coupled capacitors (C12, C13) from each input to the opposite X node |
+| The headroom row read 0.031 V at ss_cold once the single-finger replicas (M9, M23, M29, M32) were drawn as two half fingers (`signoff sim signoff/vga.toml power`) | The replicas copy one finger of the input pair, cascode or mirror, and a narrower finger has another threshold | They are drawn as single fingers of the schematic's width, 0.051 V again |
+| The function testbench ran over 8 minutes at tt against 2 minutes for the schematic | Magic extracts the core finger by finger, about 700 devices | tools/merge_fingers.tcl merges parallel fingers into one device each (43), which the VGA configuration simulates; 2 min 39 s at tt |
+| The gain step's highest output common mode read 0.7209 V at ss_hot against 0.72 V with the drawn core (CI run) | The extracted core and the neutralization capacitors raised the step's common-mode overshoot by about 7 mV | The VOCM divider's lower leg R5 from 22.4 to 22.0 um (VOCM 0.312 VDD), 8 mV lower output common mode: 0.713 V at ss_hot (`signoff sim signoff/vga.toml function`, extracted) |
+| The headroom testbench could not read the core's devices | The extracted devices carry new names | Replicas of the OTA devices at the core's node voltages (tools/ota_replicas.tcl) give V_DS and V_dsat |
+
 ## Testbenches
 
 | Failure | Cause | Fix |
@@ -74,4 +88,5 @@ The phase span of 105 to 117 deg and the headroom misses of the first landing we
 | Target | Best figure | Why |
 |---|---|---|
 | Output 1 dB compression of -4 dBm at 2 GHz, maximum gain (stretch) | About -5.2 dBm out: gain 19.80 dB at -25 dBm in against 20.82 dB AC, then 17.84 dB at -20 dBm (`make compression`, transient at tt, schematic) | The input pair runs at gm/Id 13 at full scale and steers fully near -20 dBm in. Degeneration or a higher overdrive would need 0.05 to 0.1 V more of the 1.08 V stack, which has 0.055 V to spare |
+| Gain flatness of 3 dB at maximum gain with the drawn OTA core | 4.3 dB at ss_cold and 3.8 dB at ss_hot against 2.6 dB on the schematic (`signoff sim signoff/vga.toml sparam`, extracted) | The stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and Zf of 746 ohm with the output node's capacitance puts a pole near 1.05 GHz at ss_cold once the drawn core adds about 50 fF at each output. Three attempts: (1) layout, finger Metal2 only where the straps land, output tracks kept clear with shields against their cascode gates, the loads beside the cascodes, which took the first drawn core's 4.27 dB to 4.03 dB at ss_cold; (2) input coupling capacitors C3 and C4 cut from 2.2 to 0.38 pF to trim the low band, 3.87 dB and 0.8 dB less gain, not kept; (3) Zf's resistor 18% shorter with the floor and steered tail 33% and 20% higher, 2.89 dB with the gain range at 13.4 dB, not kept because the input pair's headroom fell to 0.020 V at ss_cold, where VCAS sits at VDD. The row needs more transconductance at the same headroom, or less output capacitance from the loads and the combiner's input devices |
 | Headroom at the crossings ff, 85 C, 1.08 V and ss with bcs passives, 85 C, 1.08 V | -0.010 V and 0.022 V (`make crossings`, listed in signoff/pending) | See doc/crossings.md and the pending list |
