@@ -293,8 +293,10 @@ set unit_count 0
 set row_y 0.0
 
 # Tail: floor part M10 (L = 2 um), steered part M11, their diodes and the
-# replica branches; current density at most 0.5 mA per um of metal width in
-# every wire of the tail, load and supply paths (tail 1.5 mA at most)
+# replica branches. Wires are sized for at most 0.65 mA per um of width: the
+# tail (1.5 mA at most) in 1.5 um spines, the supplies in 2 um spines, the
+# cascode current (0.78 mA) through the X nodes and outputs in 1.2 um tracks
+# and spines, a drop over four fingers of a load (0.26 mA) in 0.4 um.
 set m10 {M10 n 10 2 20 TAILF VSS S}
 row tail_a [list [list mos $m10] [list mos $m10]] \
     {{VSS 1.5} {S 1.0} {TAILF 0.4}}
@@ -327,7 +329,7 @@ set m1 {M1 n 4 0.13 5 INP S XP}
 set m2 {M2 n 4 0.13 5 INN S XN}
 set m7 {M7 n 5 0.5 5 ICAS VSS XP}
 set m8 {M8 n 5 0.5 5 ICAS VSS XN}
-set pair_tracks {{VSS 0.6} {ICAS 0.4} {INP 0.4} {VSS 0.4} {XP 0.4} {- 1.0} {S 1.0} {- 1.0} {XN 0.4} {VSS 0.4} {INN 0.4} {ICAS 0.4}}
+set pair_tracks {{VSS 0.6} {ICAS 0.4} {INP 0.4} {VSS 0.4} {XP 1.2} {- 1.0} {S 1.0} {- 1.0} {XN 1.2} {VSS 0.4} {INN 0.4} {ICAS 0.4}}
 row pair_a [list [list mos $m7] [list mos $dummy_n] [list mos $m1] [list mos $m2] \
         [list mos $m2] [list mos $m1] [list mos $dummy_n] [list mos $m8]] $pair_tracks
 row pair_b [list [list mos $m7] [list mos $dummy_n] [list mos $m2] [list mos $m1] \
@@ -339,18 +341,18 @@ set m4 {M4 n 4 0.13 4 CGN XN OUTP}
 set m14 {M14 n 4 0.13 4 TAIL TG VDD}
 row cascode_a [list [list mos $m14] [list mos $dummy_n] [list mos $m3] [list mos $m4] \
         [list mos $m4] [list mos $m3] [list mos $dummy_n] [list mos $m14]] \
-    {{VSS 0.6} {TAIL 0.4} {TG 0.4} {VDD 0.6} {CGP 0.4} {VSS 0.4} {OUTN 0.4} {- 1.0} {XP 0.4} {- 1.0} {XN 0.4} {- 1.0} {OUTP 0.4} {VSS 0.4} {CGN 0.4} {VDD 0.6}}
+    {{VSS 0.6} {TAIL 0.4} {TG 0.4} {VDD 0.6} {CGP 0.4} {VSS 0.4} {OUTN 1.2} {- 1.0} {XP 1.2} {- 1.0} {XN 1.2} {- 1.0} {OUTP 1.2} {VSS 0.4} {CGN 0.4} {VDD 0.6}}
 row cascode_b [list [list mos {M9 n 5 0.5 1 ICAS VSS ICAS}] \
         [list mos {M32 n 4 0.13 1 VCAS XT VCAS}] [list mos $dummy_n] [list mos $m4] \
         [list mos $m3] [list mos $m3] [list mos $m4] [list mos $dummy_n] \
         [list mos {M23 n 4 0.13 1 VR SR VR}]] \
-    {{ICAS 0.4} {VCAS 0.4} {XT 0.4} {VR 0.4} {SR 0.4} {VSS 0.6} {CGP 0.4} {VSS 0.4} {OUTN 0.4} {- 1.0} {XP 0.4} {- 1.0} {XN 0.4} {- 1.0} {OUTP 0.4} {VSS 0.4} {CGN 0.4} {VSS 0.6}}
+    {{ICAS 0.4} {VCAS 0.4} {XT 0.4} {VR 0.4} {SR 0.4} {VSS 0.6} {CGP 0.4} {VSS 0.4} {OUTN 1.2} {- 1.0} {XP 1.2} {- 1.0} {XN 1.2} {- 1.0} {OUTP 1.2} {VSS 0.4} {CGN 0.4} {VSS 0.6}}
 
 # PMOS loads M5 and M6, mirrored about the axis
 set dummy_p3 {DP p 4 0.3 2 VDD VDD VDD}
 row load [list [list mos $dummy_p3] [list mos {M5 p 4 0.3 12 LOAD VDD OUTN}] \
         [list mos {M6 p 4 0.3 12 LOAD VDD OUTP}] [list mos $dummy_p3]] \
-    {{VDD 1.0} {LOAD 0.4} {VDD 0.4} {OUTN 0.4} {- 1.0} {OUTP 0.4} {VDD 0.4}}
+    {{VDD 1.5} {LOAD 0.4} {VDD 0.4} {OUTN 1.2} {- 1.0} {OUTP 1.2} {VDD 0.4}}
 
 # CM amplifier: tail M34 in two halves, pair M35 (CMS) and M36 (VOCM) as ABBA
 set dummy_p5 {DP p 4 0.5 2 VDD VDD VDD}
@@ -398,10 +400,10 @@ rect via5 [expr {$vocm_pad_x - 0.31}] [expr {$vocm_pad_y - 0.31}] [expr {$vocm_p
 rect metal5 [expr {$vocm_pad_x - 0.5}] [expr {$vocm_pad_y - 0.5}] [expr {$vocm_pad_x + 0.5}] [expr {$vocm_pad_y + 0.5}]
 
 # Spines: net, x, width; the local spines of the X nodes, inputs, cascode
-# gates and outputs stand 2.1 um clear of each other
+# gates and outputs stand 2 um or more clear of each other
 set spines {
-    XP -17.0 0.4  XN 17.0 0.4  INP -19.5 0.4  INN 19.5 0.4
-    CGP -22.0 0.4  CGN 22.0 0.4  OUTN -24.5 0.4  OUTP 24.5 0.4
+    XP -17.6 1.2  XN 17.6 1.2  INP -20.5 0.4  INN 20.5 0.4
+    CGP -23.5 0.4  CGN 23.5 0.4  OUTN -26.5 1.2  OUTP 26.5 1.2
 }
 set outer 53.0
 foreach {side nets} {-1 {TAILF TAIL TR ICAS VCAS PB VG CMS S VDD VSS}

@@ -15,6 +15,8 @@ A common-gate plus common-source balun turns the input into a differential pair 
 
 The bias turns VCTRL into the OTA tail current between a floor and a full-scale current from two constant-gm cells, so k at both ends is a ratio of resistors and devices. The OTA tail has two parts: a floor part (ITF, L = 2 um) and a steered part (TAIL). The steering pair's complementary current (ICAS) drives sinks at the cascode sources, so the cascodes and the PMOS loads carry their full-scale current at every setting. The X-node pole stays high at the floor, and a gain step leaves the output common mode almost still. The input common mode follows a replica of one input finger on the floor tail's diode voltage, which keeps the tail in saturation over the control range and gives both ends of the floor mirror the same V_DS.
 
+The OTA core is a hard macro: its transistors, replica branches and bias resistors are drawn in Magic by layout/ota_core.tcl, DRC clean and LVS matched, and every row below simulates its extracted netlist inside the VGA. The feedback network, balun, combiner and bias stay schematic.
+
 ## Ports
 
 | Pin | Use | Value |
@@ -27,60 +29,84 @@ The bias turns VCTRL into the OTA tail current between a floor and a full-scale 
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from the `signoff run signoff/vga.toml` of `.ci/run` in a fresh clone on the commit that last changed a circuit, testbench or limit (SIGNOFF OPEN, CI duration 217 s on 8 cores). The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples at tt.
+All figures come from `signoff run signoff/vga.toml` in `.ci/run` on a fresh clone of the commit that last changed a circuit, layout, testbench or limit (SIGNOFF OPEN, CI duration 271 s on 8 cores). The OTA core in them is the extracted layout (Magic, wiring capacitance), and the feedback network, balun, combiner and bias are schematic; signoff prints "schematic" for such runs because not every block is drawn. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples at tt. The schematic column is the worst from the CI run on commit 816de89, before the core was drawn: the schematic core with estimated wire loads and without the neutralization capacitors.
 
-| Row | Limit | Typical | Worst | Status |
-|---|---|---|---|---|
-| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 16.0 dB | 14.8 dB | met |
-| Maximum gain at 2 GHz | >= 12 dB | 21.1 dB | 18.4 dB | met |
-| Gain control range at 2 GHz | >= 12 dB | 15.6 dB | 14.5 dB | met |
-| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.027 dB | 0.020 dB | met |
-| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 54.8 deg | 59.4 deg | met |
-| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 1.73 dB | 2.66 dB | met |
-| S11, 1 to 2.5 GHz, both gain ends | <= -9 dB | -10.5 dB | -10.1 dB | met |
-| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.8 dB | -12.8 dB | met |
-| Noise figure at 2 GHz, maximum gain | <= 8 dB | 6.16 dB | 7.33 dB | met |
-| Supply power at maximum gain (typical only) | <= 28 mW | 21.9 mW | | met |
-| Differential loop phase margin, five control voltages | >= 45 deg | 95 deg | 88 deg | met |
-| Common-mode loop phase margin, five control voltages | >= 45 deg | 69 deg | 61 deg | met |
-| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 39 ns | 52 ns | met |
-| Maximum gain, 20 mismatch samples | >= 12 dB | | 19.4 dB | met |
-| Gain control range, 20 mismatch samples | >= 12 dB | | 13.8 dB | met |
-| Model against transistors, gain at five control voltages | <= 0.5 dB | | | not built |
-| Output 1 dB compression (stretch, model) | >= -4 dBm | | | not built |
-| Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | | | not built |
-| OTA core area (stretch) | reported | | | not drawn |
+| Row | Limit | Typical | Worst | Schematic | Status |
+|---|---|---|---|---|---|
+| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 17.5 dB | 16.1 dB | 14.8 dB | met |
+| Maximum gain at 2 GHz | >= 12 dB | 20.0 dB | 16.8 dB | 18.4 dB | met |
+| Gain control range at 2 GHz | >= 12 dB | 17.2 dB | 15.7 dB | 14.5 dB | met |
+| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.034 dB | 0.026 dB | 0.020 dB | met |
+| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 44.6 deg | 51.6 deg | 59.4 deg | met |
+| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 2.68 dB | 4.24 dB | 2.66 dB | missed at ss_cold and ss_hot, listed |
+| S11, 1 to 2.5 GHz, both gain ends | <= -9 dB | -10.5 dB | -10.1 dB | -10.1 dB | met |
+| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.3 dB | -12.9 dB | -12.8 dB | met |
+| Noise figure at 2 GHz, maximum gain | <= 8 dB | 6.42 dB | 7.72 dB | 7.33 dB | met |
+| Supply power at maximum gain (typical only) | <= 28 mW | 21.9 mW | | 21.9 mW | met |
+| Differential loop phase margin, five control voltages | >= 45 deg | 93 deg | 86 deg | 88 deg | met |
+| Common-mode loop phase margin, five control voltages | >= 45 deg | 61 deg | 54 deg | 61 deg | met |
+| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 39 ns | 58 ns | 52 ns | met |
+| Maximum gain, 20 mismatch samples | >= 12 dB | | 18.1 dB | 19.4 dB | met |
+| Gain control range, 20 mismatch samples | >= 12 dB | | 15.5 dB | 13.8 dB | met |
+| Model against transistors, gain at five control voltages | <= 0.5 dB | | | | not built |
+| Output 1 dB compression (stretch, model) | >= -4 dBm | | | | not built |
+| Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | | | | not built |
+| OTA core area (stretch) | reported | 37,601 um2 | | | measured |
 
-The 2 GHz gain is 5.4 dB at VCTRL 0.3 V and 20.8 dB at 0.9 V from the AC S-parameter testbench at tt (`make sim`). The output 1 dB compression point is near -5.2 dBm at tt from `make compression`, a transistor transient, against the -4 dBm stretch target.
+The flatness row is unmet at the slow corners with the drawn core: the stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and the core's wiring adds about 50 fF at each OTA output, which moves that pole to near 1 GHz at ss_cold. doc/design_notes.md records the analysis and three attempts, and the row stands in signoff/pending. The output 1 dB compression point was near -5.2 dBm at tt from `make compression` (a transistor transient on the schematic core), against the -4 dBm stretch target.
 
 The project adds rows of its own in signoff/vga.toml:
 
-| Row | Limit | Typical | Worst | Status |
-|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz, minimum gain, OTA outputs AC-shorted | >= 1.2 | 1.59 | 1.40 | met |
-| Phase lag of the OTA's short-circuit Gm at 2 GHz, both ends | within 30 deg | 22.9 deg | 27.9 deg | met |
-| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | 0.074 V | 0.051 V | met |
-| OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.673 to 0.677 V | met |
-| Gain step, lowest 2 GHz output against the lower end's, both ways | >= -1 dB | -0.058 dB | -0.062 dB | met |
-| Gain step, settling within 0.5 dB, up and down | <= 100 ns | 36 and 73 ns | 85 ns | met |
-| Gain step, OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.628 to 0.714 V | met |
-| Gain step, output common-mode excursion from its final value | <= 0.06 V | 0.045 V | 0.050 V | met |
-| Combiner common-mode gain against differential gain at 2 GHz | <= -20 dB | -31.0 dB | -30.7 dB | met |
-| Envelope method on a synthetic 2 GHz step (ten rows) | see signoff/vga.toml | | | met |
-| Noise-figure method on a matched 3 dB pad, against 1 + T/290 K | within 0.02 dB | 0.000 dB | 0.000 dB | met |
-| Tail reference after a 100 ns and a 20 us supply ramp, against the conducting operating point | <= 2% | 0.000% | 0.000% | met |
+| Row | Limit | Typical | Worst | Schematic | Status |
+|---|---|---|---|---|---|
+| Real part of k = Gm Zf at 2 GHz, minimum gain, OTA outputs AC-shorted | >= 1.2 | 1.55 | 1.36 | 1.40 | met |
+| Phase lag of the OTA's short-circuit Gm at 2 GHz, both ends | within 30 deg | 21.3 deg | 25.3 deg | 27.9 deg | met |
+| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | 0.074 V | 0.051 V | 0.051 V | met |
+| OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.665 to 0.668 V | 0.673 to 0.677 V | met |
+| Gain step, lowest 2 GHz output against the lower end's, both ways | >= -1 dB | -0.056 dB | -0.066 dB | -0.062 dB | met |
+| Gain step, settling within 0.5 dB, up and down | <= 100 ns | 39 and 76 ns | 90 ns | 85 ns | met |
+| Gain step, OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.610 to 0.713 V | 0.628 to 0.714 V | met |
+| Gain step, output common-mode excursion from its final value | <= 0.06 V | 0.053 V | 0.059 V | 0.050 V | met |
+| Combiner common-mode gain against differential gain at 2 GHz | <= -20 dB | -31.0 dB | -30.7 dB | -30.7 dB | met |
+| Envelope method on a synthetic 2 GHz step (ten rows) | see signoff/vga.toml | | | | met |
+| Noise-figure method on a matched 3 dB pad, against 1 + T/290 K | within 0.02 dB | 0.000 dB | 0.000 dB | 0.000 dB | met |
+| Tail reference after a 100 ns and a 20 us supply ramp, against the conducting operating point | <= 2% | 0.000% | 0.000% | 0.000% | met |
 
 The pad check reads 3.09 dB at 27 C and 3.49 dB at 85 C. Open items, each with its reason, are listed in signoff/pending; two crossings outside CI miss the headroom row (doc/crossings.md). doc/design_review.rst traces each review finding to its run, and doc/design_notes.md keeps the design failures met and the targets missed.
 
+## OTA core layout
+
+![OTA core layout, 133 x 282 um](doc/ota_core_layout.png)
+
+layout/ota_core.tcl draws the core in Magic from the PDK's own device generators; `make layout` runs it in batch and writes build/layout/ota_core.gds. Each device is split into units of whole fingers, every unit sits in its own guard ring, and the units of a row share their ring edges, so every N+ area lies within a few um of a substrate tie. The input pair takes two rows of four five-finger units, M1 (A) and M2 (B) as ABBA over BAAB, and the cascodes M3 and M4 the same pattern in four-finger units. Each of these rows ends in a dummy unit on both sides, with the X-node sinks M7 and M8 outside the dummies. The floor and steered tails fill four rows centred under the pair, the PMOS loads M5 and M6 sit directly above the cascodes, mirrored about the same axis, and the CM amplifier's pair M35 and M36 is an ABBA row with dummies. Units right of the axis are wired as mirror images of those on the left.
+
+Metal3 straps join the fingers of a unit near its top, Metal4 drops rise from the straps to Metal5 tracks in a channel above the row, and Metal4 spines join the tracks of a net from row to row. The X nodes, inputs, cascode gates and outputs have mirrored spines of their own beside the differential rows, 2 um or more apart, and the supplies, tail and bias nets run at the outer edges. Their tracks are as long on both sides and keep 1 um of space on each side, and a narrow supply shield stands between an input, X node or output and the gate that it would couple back to. Finger Metal2 is drawn only where the straps land. Wires carry at most 0.65 mA per um of width: the cascode current (0.78 mA) runs through the X-node and output tracks and spines, 1.2 um wide, the tail's 1.5 mA through 1.5 um spines, the supplies through 2 um spines, and a drop over four fingers of a load (0.26 mA) is 0.4 um wide. Magic leaves EXTBlock and the rhigh implant out of its GDS, and layout/finish_gds.py adds them over the resistors.
+
+signoff/ota_core.toml judges the drawn core on its own (from the same CI run):
+
+| Check | Figure |
+|---|---|
+| DRC, the PDK's KLayout deck | no violation |
+| LVS, Magic extraction against the schematic | 47 devices and 17 ports match |
+| Wiring capacitance extracted | 3093 fF in all |
+| Area, bounding box | 37,601 um2 (133.4 x 281.9 um) |
+| Real part of k at 2 GHz, core with its network and bias, VCTRL 0.3 V (tt, worst) | 1.54, 1.47 at ss_hot (limit 1.2) |
+| Phase lag of the core's Gm at 2 GHz, both ends (tt, worst) | 22.4 deg, 24.4 deg at ss_hot (limit 30 deg) |
+| Largest distance from N+ outside an NWell to a substrate tie, tools/layout_rules.py | 5.44 um (limit 20 um) |
+| Places beside wide Metal1 to TopMetal2 lines under the PDK's wide-line space | 0; smallest space 0.40 um on Metal2 to Metal5 (limit 0.24 um), 1.2 um where width and run pass 10 um (limit 0.6 um) |
+| Planted fault: one input-pair unit strapped to the wrong drain | caught by LVS |
+
+The VGA configuration simulates Magic's netlist of the core, as matched by `signoff extract`, with its parallel fingers merged into one device each by tools/merge_fingers.tcl; finger by finger the transient testbenches ran four times longer. Drawing the core moved the rows as the two results tables show. At the OTA outputs the wiring adds about 50 fF, so the maximum gain fell by 1.6 dB and the flatness at the slow corners rose past its limit. At the X nodes it adds about 85 fF, and the drain-strip fringe to the input gates added Gm lag at the floor. The cross-coupled 27 fF capacitors in the feedback network neutralize that, which also widened the range and narrowed the phase spread. The output common mode sits 8 mV lower so that the gain step keeps inside its window. doc/design_review.rst compares the rows and lists the layout's findings.
+
 ## Tools
 
-The project needs `signoff`, the sign-off command installed with the machine image, together with ngspice 45, xschem 3.4.7, Tcl 8.6, GNU make and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, so the design is not signed off yet.
+The project needs `signoff`, the sign-off command installed with the machine image, together with ngspice 45, xschem 3.4.7, Magic 8.3, Tcl 8.6, GNU make, a Python with the KLayout module (`$PYTHON_EXE`, by default /opt/eda/bin/python) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, so the design is not signed off yet.
 
 ## Use
 
 `make sim` netlists the cells and runs the main job at the typical corner: the gain steps of the function testbench (VCTRL 0.3 to 0.9 V and back) and the S-parameter testbench at both control ends. It takes about 2 minutes and ends with the 2 GHz gain at both ends from each testbench. The transient gain is lower than the AC gain, by about 0.3 dB at 0.9 V and 0.7 dB at 0.3 V, because the -30 dBm tone already compresses the OTA input pair a little, most at the floor, where the loop gain is lowest and the gain follows k - 1. A transient at VCTRL 0.3 V gave 5.40, 5.35, 5.20 and 4.73 dB at -45, -40, -35 and -30 dBm in, against 5.43 dB from AC (schematic, tt).
 
-`make test` builds everything from source, runs the unit tests of the measurement code, then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which installs what the flow uses and calls `make test`.
+`make layout` draws the OTA core and `make layout-png` redraws doc/ota_core_layout.png from it. `make test` builds everything from source (schematics, netlists, the layout and its merged extraction), runs the unit tests of the measurement code, then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which installs what the flow uses and calls `make test`.
 
 `make crossings` runs the short testbenches at the crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, passives against transistors) through crossings/vga.toml and writes doc/crossings.md. `make compression` prints output power against input power at 2 GHz and maximum gain at the typical corner. Neither runs in CI.
 
@@ -91,10 +117,15 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 | cells/*.sch | leaf cells. ota_core, ota_net and combiner are drawn in xschem (typed as .sch text); balun and bias are written by Tcl scripts beside them (cells/*_sch.tcl over cells/schematic.tcl), and sign-off checks that those two equal the scripts' output |
 | cells/ota.spice, cells/vga.spice | hand-written levels above the leaf cells, with inter-block wire loads and the probe breaks used by the loop and ota_k testbenches |
 | benches/ | ngspice testbenches, one for each figure group, and benches/envelope.inc, the 2 GHz envelope measurement shared by the function testbench and its known-answer deck step_check |
+| layout/ota_core.tcl | the OTA core's layout script for Magic |
+| layout/finish_gds.py, layout/render_png.py | the resistor layers that Magic leaves out, and the layout picture |
+| tools/layout_rules.py | the project's measure of LU.b and of the space beside wide metal on a GDS |
+| tools/merge_fingers.tcl | merges the parallel fingers of the extracted core |
+| tools/ota_replicas.tcl | writes replicas of the OTA devices for the headroom testbench |
 | tools/ctrl_gain.tcl | the control-to-gain measurement: range, smallest step, phase span, slope and deviation from a straight line in dB |
 | tools/crossings.tcl | the crossings run behind `make crossings` |
-| tests/ | tests of the measurement code, with inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code, with inputs in tests/cases/, and the planted layout fault in tests/faults/ |
+| signoff/ | the sign-off configurations (vga.toml for every row, ota_core.toml for the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings and of the compression run, outside CI |
 | doc/ | design notes, the design review and the crossings |
 

@@ -61,7 +61,7 @@ Each entry is a design failure met while building the amplifier, with its cause 
 | Contact-bar errors (CntB.a1, CntB.b) where two units shared a ring edge | Rings of different heights place their contacts on different grids, and the overlapping cuts merge into bars | Units of unequal ring height stand 0.9 um apart, joined by Metal1 along the bottom ring |
 | LVS found no resistor | Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, and its resistor body is the POLYRES marker, not GatPoly | layout/finish_gds.py adds both layers over the poly and the marker, 0.18 um beyond them |
 | Metal2 minimum area (M2.d) at the 0.5 um rhigh's terminals and at single 0.13 um fingers' gate bars | The generated pads are 0.13 um2 | Metal2 patches widen them |
-| Gm at the floor lagged 30.1 deg at tt and 33.2 deg at ss_cold with the first drawn core (`signoff sim signoff/vga.toml ota_k`, extracted) | Channel tracks and spines put XP beside INP (9.4 fF) and beside its own cascode gate (11.3 fF), and the input pair's C_gd with its drain-strip fringe fed the X node at the floor current | Shields between an input, X node or output and the gate it feeds back to, spines 2.1 um apart, finger Metal2 only where the straps land, and 27 fF cross-coupled capacitors (C12, C13) from each input to the opposite X node |
+| Gm at the floor lagged 30.1 deg at tt and 33.2 deg at ss_cold with the first drawn core (`signoff sim signoff/vga.toml ota_k`, extracted) | Channel tracks and spines put XP beside INP (9.4 fF) and beside its own cascode gate (11.3 fF), and the input pair's C_gd with its drain-strip fringe fed the X node at the floor current | Shields between an input, X node or output and the gate it feeds back to, spines 2 um or more apart, finger Metal2 only where the straps land, and 27 fF cross-coupled capacitors (C12, C13) from each input to the opposite X node |
 | The headroom row read 0.031 V at ss_cold once the single-finger replicas (M9, M23, M29, M32) were drawn as two half fingers (`signoff sim signoff/vga.toml power`) | The replicas copy one finger of the input pair, cascode or mirror, and a narrower finger has another threshold | They are drawn as single fingers of the schematic's width, 0.051 V again |
 | The function testbench ran over 8 minutes at tt against 2 minutes for the schematic | Magic extracts the core finger by finger, about 700 devices | tools/merge_fingers.tcl merges parallel fingers into one device each (43), which the VGA configuration simulates; 2 min 39 s at tt |
 | The gain step's highest output common mode read 0.7209 V at ss_hot against 0.72 V with the drawn core (CI run) | The extracted core and the neutralization capacitors raised the step's common-mode overshoot by about 7 mV | The VOCM divider's lower leg R5 from 22.4 to 22.0 um (VOCM 0.312 VDD), 8 mV lower output common mode: 0.713 V at ss_hot (`signoff sim signoff/vga.toml function`, extracted) |
