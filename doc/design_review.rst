@@ -232,3 +232,127 @@ figures differ from the PDK's, the status gives the simulated figure.
      - CM pair at L = 0.5 um, mirror at L = 1 um, divider and sense resistors 1 um wide
      - Power testbench, 20 mismatch samples at ss_cold and ss_hot
      - 0.655 to 0.702 V over the samples, one sigma 12 mV (was 25 mV) (met)
+
+Review of the drawn OTA core
+----------------------------
+
+The drawn core was reviewed by reading layout/ota_core.tcl, the picture in
+doc/ota_core_layout.png and Magic's extraction (`signoff extract`, wiring
+capacitance summed by net), and by sensitivity runs that removed one group
+of extracted capacitors at a time from the ota_k and sparam testbenches at
+ss_cold. Figures in the status column come from the CI run on commit
+7f126ac unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix taken
+     - Covered by
+     - Status
+   * - 1
+     - The input pair and cascodes are common-centroid (ABBA over BAAB) with dummy units at the row ends, but every unit has its own guard ring, so the poly pitch breaks between units
+     - minor
+     - None: every unit sees the same ring on both sides, and the dummies keep the end units' surroundings equal to the inner ones
+     - Rows gain_max_mismatch and gain_range_mismatch, 20 samples
+     - 18.0 dB and 15.4 dB worst (met). The mismatch run draws random device mismatch only; no gradient is simulated, so the centroid's cancellation is not shown by a run
+   * - 2
+     - The X nodes carry about 95 fF of wiring: finger-to-finger coupling to the tail node (27 fF) and to the output (20 fF), and 31 fF to VSS and the substrate. The schematic had assumed 8 fF
+     - serious
+     - Finger Metal2 only where the straps land, X tracks with 1 um of space on both sides, X spines of their own beside the pair
+     - ota_k testbench; a 60 fF load from X to ground on the schematic core moved the Gm lag by only 1.9 deg at tt
+     - Gm lag 25.7 deg worst at ss_cold, VCTRL 0.3 V (met)
+   * - 3
+     - The first drawn core put XP beside INP (9.4 fF) and beside its own cascode gate (11.3 fF); at the floor current each fF from X to the input added 0.3 deg of Gm lag, 33.2 deg at ss_cold
+     - blocker
+     - Narrow supply shields between an input, X node or output and the gate it feeds back to, local spines 2 um or more apart, and 27 fF cross-coupled capacitors (C12, C13) from each input to the opposite X node for the input pair's C_gd and drain-strip fringe
+     - Rows ota_gm_phase, ota_k_floor; core_gm_phase and core_k_floor in signoff/ota_core.toml
+     - 3.4 fF and 5.9 fF left; Gm lag 25.7 deg, k 1.35 worst (met)
+   * - 4
+     - The outputs carry about 58 fF of wiring, which with Zf of 746 ohm puts the stage's pole near 1 GHz at ss_cold
+     - blocker
+     - Loads moved directly above the cascodes, output tracks kept clear and shielded from their cascode gates; three attempts in doc/design_notes.md
+     - Row flatness
+     - 4.41 dB at ss_cold and 3.90 dB at ss_hot against 3 dB (open, listed in signoff/pending)
+   * - 5
+     - The cascode current (0.78 mA) runs through the X-node and output tracks and spines, first drawn 0.4 um wide (1.9 mA per um)
+     - serious
+     - 1.2 um, at most 0.65 mA per um in every wire of the core
+     - Read from the script's widths against the operating point's currents
+     - 0.65 mA per um or less (met by construction); it cost 0.17 dB of flatness at ss_cold
+   * - 6
+     - The single-finger replicas (M9, M23, M29, M32) were first drawn as two half fingers, which moved their threshold and took the headroom to 0.031 V at ss_cold
+     - blocker
+     - Drawn as single fingers of the schematic's width
+     - Row ota_headroom
+     - 0.051 V at ss_cold (met)
+   * - 7
+     - The extracted core's devices carry new names, so the headroom testbench could not read them, and finger by finger the transient testbenches ran four times longer
+     - serious
+     - Replicas of the OTA devices at the core's node voltages; parallel fingers merged by tools/merge_fingers.tcl
+     - Power testbench; every row. The merged and the finger-by-finger netlists gave the same headroom to 1e-7 V (signoff sim, ss_cold)
+     - CI duration 244 s (met)
+   * - 8
+     - Substrate ties and wide-metal spaces are checked region by region by the PDK's deck
+     - minor
+     - tools/layout_rules.py measures both on the drawn core
+     - Rows tie_distance, wide_metal_space and the wide-space rows of signoff/ota_core.toml
+     - Largest N+ to tie distance 5.44 um, no wide-line space under its limit (met)
+   * - 9
+     - The crossings run (make crossings) was not repeated with the drawn core
+     - minor
+     - None in this change
+     - doc/crossings.md
+     - Open: its figures are from the schematic core
+
+Row by row, the drawn core moved the VGA's worst figures as follows (schematic:
+CI run on commit 816de89 with estimated wire loads and without C12 and C13;
+extracted: CI run on commit 7f126ac).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Row
+     - Schematic
+     - Extracted
+     - Cause
+   * - Maximum gain at 2 GHz
+     - 18.4 dB
+     - 16.6 dB
+     - Output wiring lowers the stage's pole (finding 4)
+   * - Gain control range
+     - 14.5 dB
+     - 15.7 dB
+     - Not isolated by a run; the minimum gain, abs(1 - k) with k near 1.4, moves more than the maximum gain for the same change in k
+   * - Phase spread over the control range
+     - 59.4 deg
+     - 51.3 deg
+     - The floor's Gm lag, which neutralization takes out (finding 3)
+   * - Flatness at maximum gain
+     - 2.66 dB
+     - 4.41 dB
+     - Output wiring (finding 4)
+   * - Noise figure at maximum gain
+     - 7.33 dB
+     - 7.74 dB
+     - Not isolated by a run; the OTA stage's gain at 2 GHz is 1.8 dB lower, so more of the combiner's noise reaches the output
+   * - Common-mode loop phase margin
+     - 61 deg
+     - 54 deg
+     - Not isolated by a run; the output and CM sense nets carry the core's wiring
+   * - Gm lag at 2 GHz
+     - 27.9 deg
+     - 25.7 deg
+     - Findings 2 and 3
+   * - Smallest OTA device margin
+     - 0.051 V
+     - 0.051 V
+     - DC point unchanged
+   * - Gain-step common mode at 1.08 V
+     - 0.628 to 0.714 V
+     - 0.610 to 0.713 V
+     - VOCM 8 mV lower to keep the overshoot inside the window

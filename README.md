@@ -29,38 +29,38 @@ The OTA core is a hard macro: its transistors, replica branches and bias resisto
 
 ## Results
 
-All figures come from `signoff run signoff/vga.toml` in `.ci/run` on a fresh clone of the commit that last changed a circuit, layout, testbench or limit (SIGNOFF OPEN, CI duration 271 s on 8 cores). The OTA core in them is the extracted layout (Magic, wiring capacitance), and the feedback network, balun, combiner and bias are schematic; signoff prints "schematic" for such runs because not every block is drawn. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples at tt. The schematic column is the worst from the CI run on commit 816de89, before the core was drawn: the schematic core with estimated wire loads and without the neutralization capacitors.
+All figures come from `signoff run signoff/vga.toml` in `.ci/run` on a fresh clone of the commit that last changed a circuit, layout, testbench or limit (SIGNOFF OPEN, CI duration 244 s on 8 cores, commit 7f126ac). The OTA core in them is the extracted layout (Magic, wiring capacitance), and the feedback network, balun, combiner and bias are schematic. signoff's table marks these rows "on the schematic"; its notes name the balun, combiner, bias and network as simulated from their SPICE netlists, and the runs' netlists hold the extracted core. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples at tt. The schematic column is the worst from the CI run on commit 816de89, before the core was drawn: the schematic core with estimated wire loads and without the neutralization capacitors.
 
 | Row | Limit | Typical | Worst | Schematic | Status |
 |---|---|---|---|---|---|
-| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 17.5 dB | 16.1 dB | 14.8 dB | met |
-| Maximum gain at 2 GHz | >= 12 dB | 20.0 dB | 16.8 dB | 18.4 dB | met |
+| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 17.5 dB | 16.0 dB | 14.8 dB | met |
+| Maximum gain at 2 GHz | >= 12 dB | 19.9 dB | 16.6 dB | 18.4 dB | met |
 | Gain control range at 2 GHz | >= 12 dB | 17.2 dB | 15.7 dB | 14.5 dB | met |
-| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.034 dB | 0.026 dB | 0.020 dB | met |
-| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 44.6 deg | 51.6 deg | 59.4 deg | met |
-| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 2.68 dB | 4.24 dB | 2.66 dB | missed at ss_cold and ss_hot, listed |
+| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.035 dB | 0.027 dB | 0.020 dB | met |
+| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 44.3 deg | 51.3 deg | 59.4 deg | met |
+| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 2.75 dB | 4.41 dB | 2.66 dB | missed at ss_cold and ss_hot, listed |
 | S11, 1 to 2.5 GHz, both gain ends | <= -9 dB | -10.5 dB | -10.1 dB | -10.1 dB | met |
-| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.3 dB | -12.9 dB | -12.8 dB | met |
-| Noise figure at 2 GHz, maximum gain | <= 8 dB | 6.42 dB | 7.72 dB | 7.33 dB | met |
+| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.2 dB | -12.9 dB | -12.8 dB | met |
+| Noise figure at 2 GHz, maximum gain | <= 8 dB | 6.43 dB | 7.74 dB | 7.33 dB | met |
 | Supply power at maximum gain (typical only) | <= 28 mW | 21.9 mW | | 21.9 mW | met |
 | Differential loop phase margin, five control voltages | >= 45 deg | 93 deg | 86 deg | 88 deg | met |
 | Common-mode loop phase margin, five control voltages | >= 45 deg | 61 deg | 54 deg | 61 deg | met |
 | Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 39 ns | 58 ns | 52 ns | met |
-| Maximum gain, 20 mismatch samples | >= 12 dB | | 18.1 dB | 19.4 dB | met |
-| Gain control range, 20 mismatch samples | >= 12 dB | | 15.5 dB | 13.8 dB | met |
+| Maximum gain, 20 mismatch samples | >= 12 dB | | 18.0 dB | 19.4 dB | met |
+| Gain control range, 20 mismatch samples | >= 12 dB | | 15.4 dB | 13.8 dB | met |
 | Model against transistors, gain at five control voltages | <= 0.5 dB | | | | not built |
 | Output 1 dB compression (stretch, model) | >= -4 dBm | | | | not built |
 | Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | | | | not built |
-| OTA core area (stretch) | reported | 37,601 um2 | | | measured |
+| OTA core area (stretch) | reported | 39,162 um2 | | | measured |
 
-The flatness row is unmet at the slow corners with the drawn core: the stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and the core's wiring adds about 50 fF at each OTA output, which moves that pole to near 1 GHz at ss_cold. doc/design_notes.md records the analysis and three attempts, and the row stands in signoff/pending. The output 1 dB compression point was near -5.2 dBm at tt from `make compression` (a transistor transient on the schematic core), against the -4 dBm stretch target.
+The flatness row is unmet at the slow corners with the drawn core: the stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and the core's wiring adds about 58 fF at each OTA output, which moves that pole to near 1 GHz at ss_cold. doc/design_notes.md records the analysis and three attempts, and the row stands in signoff/pending. The output 1 dB compression point was near -5.2 dBm at tt from `make compression` (a transistor transient on the schematic core), against the -4 dBm stretch target.
 
 The project adds rows of its own in signoff/vga.toml:
 
 | Row | Limit | Typical | Worst | Schematic | Status |
 |---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz, minimum gain, OTA outputs AC-shorted | >= 1.2 | 1.55 | 1.36 | 1.40 | met |
-| Phase lag of the OTA's short-circuit Gm at 2 GHz, both ends | within 30 deg | 21.3 deg | 25.3 deg | 27.9 deg | met |
+| Real part of k = Gm Zf at 2 GHz, minimum gain, OTA outputs AC-shorted | >= 1.2 | 1.55 | 1.35 | 1.40 | met |
+| Phase lag of the OTA's short-circuit Gm at 2 GHz, both ends | within 30 deg | 21.6 deg | 25.7 deg | 27.9 deg | met |
 | Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | 0.074 V | 0.051 V | 0.051 V | met |
 | OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.665 to 0.668 V | 0.673 to 0.677 V | met |
 | Gain step, lowest 2 GHz output against the lower end's, both ways | >= -1 dB | -0.056 dB | -0.066 dB | -0.062 dB | met |
@@ -76,7 +76,7 @@ The pad check reads 3.09 dB at 27 C and 3.49 dB at 85 C. Open items, each with i
 
 ## OTA core layout
 
-![OTA core layout, 133 x 282 um](doc/ota_core_layout.png)
+![OTA core layout, 133 x 294 um](doc/ota_core_layout.png)
 
 layout/ota_core.tcl draws the core in Magic from the PDK's own device generators; `make layout` runs it in batch and writes build/layout/ota_core.gds. Each device is split into units of whole fingers, every unit sits in its own guard ring, and the units of a row share their ring edges, so every N+ area lies within a few um of a substrate tie. The input pair takes two rows of four five-finger units, M1 (A) and M2 (B) as ABBA over BAAB, and the cascodes M3 and M4 the same pattern in four-finger units. Each of these rows ends in a dummy unit on both sides, with the X-node sinks M7 and M8 outside the dummies. The floor and steered tails fill four rows centred under the pair, the PMOS loads M5 and M6 sit directly above the cascodes, mirrored about the same axis, and the CM amplifier's pair M35 and M36 is an ABBA row with dummies. Units right of the axis are wired as mirror images of those on the left.
 
@@ -88,15 +88,15 @@ signoff/ota_core.toml judges the drawn core on its own (from the same CI run):
 |---|---|
 | DRC, the PDK's KLayout deck | no violation |
 | LVS, Magic extraction against the schematic | 47 devices and 17 ports match |
-| Wiring capacitance extracted | 3093 fF in all |
-| Area, bounding box | 37,601 um2 (133.4 x 281.9 um) |
-| Real part of k at 2 GHz, core with its network and bias, VCTRL 0.3 V (tt, worst) | 1.54, 1.47 at ss_hot (limit 1.2) |
-| Phase lag of the core's Gm at 2 GHz, both ends (tt, worst) | 22.4 deg, 24.4 deg at ss_hot (limit 30 deg) |
+| Wiring capacitance extracted | 3129 fF in all |
+| Area, bounding box | 39,162 um2 (133.4 x 293.6 um) |
+| Real part of k at 2 GHz, core with its network and bias, VCTRL 0.3 V (tt, worst) | 1.54, 1.46 at ss_hot (limit 1.2) |
+| Phase lag of the core's Gm at 2 GHz, both ends (tt, worst) | 22.7 deg, 24.8 deg at ss_hot (limit 30 deg) |
 | Largest distance from N+ outside an NWell to a substrate tie, tools/layout_rules.py | 5.44 um (limit 20 um) |
 | Places beside wide Metal1 to TopMetal2 lines under the PDK's wide-line space | 0; smallest space 0.40 um on Metal2 to Metal5 (limit 0.24 um), 1.2 um where width and run pass 10 um (limit 0.6 um) |
 | Planted fault: one input-pair unit strapped to the wrong drain | caught by LVS |
 
-The VGA configuration simulates Magic's netlist of the core, as matched by `signoff extract`, with its parallel fingers merged into one device each by tools/merge_fingers.tcl; finger by finger the transient testbenches ran four times longer. Drawing the core moved the rows as the two results tables show. At the OTA outputs the wiring adds about 50 fF, so the maximum gain fell by 1.6 dB and the flatness at the slow corners rose past its limit. At the X nodes it adds about 85 fF, and the drain-strip fringe to the input gates added Gm lag at the floor. The cross-coupled 27 fF capacitors in the feedback network neutralize that, which also widened the range and narrowed the phase spread. The output common mode sits 8 mV lower so that the gain step keeps inside its window. doc/design_review.rst compares the rows and lists the layout's findings.
+The VGA configuration simulates Magic's netlist of the core, as matched by `signoff extract`, with its parallel fingers merged into one device each by tools/merge_fingers.tcl; finger by finger the transient testbenches ran four times longer. Drawing the core moved the rows as the two results tables show. At the OTA outputs the wiring adds about 58 fF, so the maximum gain fell by 1.8 dB and the flatness at the slow corners rose past its limit. At the X nodes it adds about 95 fF, and the drain-strip fringe to the input gates added Gm lag at the floor. The cross-coupled 27 fF capacitors in the feedback network neutralize that, which also widened the range and narrowed the phase spread. The output common mode sits 8 mV lower so that the gain step keeps inside its window. doc/design_review.rst compares the rows and lists the layout's findings.
 
 ## Tools
 
@@ -104,7 +104,7 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 
 ## Use
 
-`make sim` netlists the cells and runs the main job at the typical corner: the gain steps of the function testbench (VCTRL 0.3 to 0.9 V and back) and the S-parameter testbench at both control ends. It takes about 2 minutes and ends with the 2 GHz gain at both ends from each testbench. The transient gain is lower than the AC gain, by about 0.3 dB at 0.9 V and 0.7 dB at 0.3 V, because the -30 dBm tone already compresses the OTA input pair a little, most at the floor, where the loop gain is lowest and the gain follows k - 1. A transient at VCTRL 0.3 V gave 5.40, 5.35, 5.20 and 4.73 dB at -45, -40, -35 and -30 dBm in, against 5.43 dB from AC (schematic, tt).
+`make sim` netlists the cells and runs the main job at the typical corner: the gain steps of the function testbench (VCTRL 0.3 to 0.9 V and back) and the S-parameter testbench at both control ends. It takes about 3 minutes and ends with the 2 GHz gain at both ends from each testbench. The transient gain is lower than the AC gain, by about 0.3 dB at 0.9 V and 0.7 dB at 0.3 V, because the -30 dBm tone already compresses the OTA input pair a little, most at the floor, where the loop gain is lowest and the gain follows k - 1. A transient at VCTRL 0.3 V gave 5.40, 5.35, 5.20 and 4.73 dB at -45, -40, -35 and -30 dBm in, against 5.43 dB from AC (schematic, tt).
 
 `make layout` draws the OTA core and `make layout-png` redraws doc/ota_core_layout.png from it. `make test` builds everything from source (schematics, netlists, the layout and its merged extraction), runs the unit tests of the measurement code, then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which installs what the flow uses and calls `make test`.
 
@@ -127,6 +127,6 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 | tests/ | tests of the measurement code, with inputs in tests/cases/, and the planted layout fault in tests/faults/ |
 | signoff/ | the sign-off configurations (vga.toml for every row, ota_core.toml for the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings and of the compression run, outside CI |
-| doc/ | design notes, the design review and the crossings |
+| doc/ | design notes, the design review, the crossings and the layout picture |
 
-Every MOS device is simulated with junction areas and perimeters: the PDK's sg13_lv model computes them from w and ng when the instance leaves them out. Long nets carry estimated wire loads with the PDK's cparasitic element, which follows the capacitance corner.
+Every MOS device is simulated with junction areas and perimeters: the PDK's sg13_lv model computes them from w and ng when the instance leaves them out, and the extracted core gives its own. Long nets outside the drawn core carry estimated wire loads with the PDK's cparasitic element, which follows the capacitance corner; the core's wiring is extracted.

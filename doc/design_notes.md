@@ -88,5 +88,5 @@ The phase span of 105 to 117 deg and the headroom misses of the first landing we
 | Target | Best figure | Why |
 |---|---|---|
 | Output 1 dB compression of -4 dBm at 2 GHz, maximum gain (stretch) | About -5.2 dBm out: gain 19.80 dB at -25 dBm in against 20.82 dB AC, then 17.84 dB at -20 dBm (`make compression`, transient at tt, schematic) | The input pair runs at gm/Id 13 at full scale and steers fully near -20 dBm in. Degeneration or a higher overdrive would need 0.05 to 0.1 V more of the 1.08 V stack, which has 0.055 V to spare |
-| Gain flatness of 3 dB at maximum gain with the drawn OTA core | 4.3 dB at ss_cold and 3.8 dB at ss_hot against 2.6 dB on the schematic (`signoff sim signoff/vga.toml sparam`, extracted) | The stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and Zf of 746 ohm with the output node's capacitance puts a pole near 1.05 GHz at ss_cold once the drawn core adds about 50 fF at each output. Three attempts: (1) layout, finger Metal2 only where the straps land, output tracks kept clear with shields against their cascode gates, the loads beside the cascodes, which took the first drawn core's 4.27 dB to 4.03 dB at ss_cold; (2) input coupling capacitors C3 and C4 cut from 2.2 to 0.38 pF to trim the low band, 3.87 dB and 0.8 dB less gain, not kept; (3) Zf's resistor 18% shorter with the floor and steered tail 33% and 20% higher, 2.89 dB with the gain range at 13.4 dB, not kept because the input pair's headroom fell to 0.020 V at ss_cold, where VCAS sits at VDD. The row needs more transconductance at the same headroom, or less output capacitance from the loads and the combiner's input devices |
+| Gain flatness of 3 dB at maximum gain with the drawn OTA core | 4.41 dB at ss_cold and 3.90 dB at ss_hot against 2.66 dB worst on the schematic (CI run on commit 7f126ac, extracted core) | The stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and Zf of 746 ohm with the output node's capacitance puts a pole near 1.05 GHz at ss_cold once the drawn core adds about 58 fF at each output. Sizing the X-node and output wiring for the cascode current (1.2 um) cost 0.17 dB of it at ss_cold. Three attempts: (1) layout, finger Metal2 only where the straps land, output tracks kept clear with shields against their cascode gates, the loads beside the cascodes, which took the first drawn core's 4.27 dB to 4.03 dB at ss_cold; (2) input coupling capacitors C3 and C4 cut from 2.2 to 0.38 pF to trim the low band, 3.87 dB and 0.8 dB less gain, not kept; (3) Zf's resistor 18% shorter with the floor and steered tail 33% and 20% higher, 2.89 dB with the gain range at 13.4 dB, not kept because the input pair's headroom fell to 0.020 V at ss_cold, where VCAS sits at VDD. The row needs more transconductance at the same headroom, or less output capacitance from the loads and the combiner's input devices |
 | Headroom at the crossings ff, 85 C, 1.08 V and ss with bcs passives, 85 C, 1.08 V | -0.010 V and 0.022 V (`make crossings`, listed in signoff/pending) | See doc/crossings.md and the pending list |
