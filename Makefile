@@ -80,6 +80,7 @@ sim: all
 
 unit:
 	tclsh tests/run_tests.tcl
+	tclsh tests/p1db_tests.tcl
 	$(PYTHON_EXE) tests/layout_rules_test.py
 
 signoff: all

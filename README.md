@@ -110,6 +110,8 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 
 `make crossings` runs the short testbenches at the crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, passives against transistors) through crossings/vga.toml and writes doc/crossings.md. `make compression` prints output power against input power at 2 GHz and maximum gain at the typical corner. Neither runs in CI.
 
+`tclsh tools/p1db.tcl TABLE` reads such a power sweep (header `# pin_dbm pout_dbm`, rows in any order) and prints gain_db, ip1db_dbm and op1db_dbm. The small-signal gain is taken at the lowest input power, so you should start the sweep well below compression. The input 1 dB point is interpolated linearly in gain against input power at the first 1 dB fall, and the output point is ip1db_dbm + gain_db - 1. The tests read a hard limiter in 2 dB steps and a cubic in 1 dB steps within 0.04 dB of their exact points.
+
 ## Files
 
 | Path | Contents |
@@ -123,6 +125,7 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 | tools/merge_fingers.tcl | merges the parallel fingers of the extracted core |
 | tools/ota_replicas.tcl | writes replicas of the OTA devices for the headroom testbench |
 | tools/ctrl_gain.tcl | the control-to-gain measurement: range, smallest step, phase span, slope and deviation from a straight line in dB |
+| tools/p1db.tcl | the output 1 dB compression measurement: small-signal gain and the input and output 1 dB points of a power sweep |
 | tools/crossings.tcl | the crossings run behind `make crossings` |
 | tests/ | tests of the measurement code, with inputs in tests/cases/, and the planted layout fault in tests/faults/ |
 | signoff/ | the sign-off configurations (vga.toml for every row, ota_core.toml for the drawn core), the locked limits and the pending list |
