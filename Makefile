@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists layout extracted layout-png sim test unit signoff crossings compression clean
+.PHONY: all schematics netlists layout extracted layout-png sim test unit signoff crossings compression datasheet clean
 
 all: schematics netlists layout extracted
 
@@ -97,6 +97,13 @@ crossings: all
 compression: all
 	signoff sim crossings/vga.toml compress --corner tt --samples 0
 	cat build/signoff/vga-crossings.sim.compress/spec/compress/tt/compress_table.txt
+
+# Datasheet and its plots from a sign-off run, by default the last one in
+# build/signoff; make datasheet RUN_DIR=... RUN_NAME="..." reads another
+RUN_DIR ?= build/signoff
+RUN_NAME ?= the sign-off run in $(RUN_DIR)
+datasheet:
+	tclsh tools/datasheet.tcl --run "$(RUN_NAME)" $(RUN_DIR)
 
 test: all unit signoff
 

@@ -24,5 +24,18 @@ noise v(rfout) vs lin 1 2e9 2e9
 setplot noise1
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 print vctrl_now nf_db
+
+* 0.5 to 4 GHz for the datasheet's plot; noise leaves its integrated plot current, and
+* the spectrum is the plot before it
+noise v(rfout) vs lin 71 0.5e9 4e9
+setplot previous
+let nf_wide = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+
+* write the table without printing, so that no figure is added
+shell rm -f nf_wide.txt
+echo "# freq_hz nf_db" > nf_wide.txt
+set appendwrite
+set wr_singlescale
+wrdata nf_wide.txt nf_wide
 .endc
 .end

@@ -40,5 +40,25 @@ ac lin 31 1e9 2.5e9
 let s22_db = vecmax(db(2*v(rfout)/v(osrc) - 1))
 
 print s22_db
+
+* 0.5 to 4 GHz for the datasheet's plots, output drive first as it stands
+ac lin 71 0.5e9 4e9
+let s22_wide = db(2*v(rfout)/v(osrc) - 1)
+set reverse_plot = $curplot
+alter @vo[acmag]=0
+alter @vs[acmag]=1
+ac lin 71 0.5e9 4e9
+let s21_wide = 2*v(rfout)/v(src)
+let s21_db_wide = db(s21_wide)
+let s21_deg_wide = 180/pi*ph(s21_wide)
+let s11_db_wide = db(2*v(rfin)/v(src) - 1)
+let s22_db_wide = {$reverse_plot}.s22_wide
+
+* write the table without printing, so that no figure is added
+shell rm -f sparam_wide.txt
+echo "# freq_hz s21_db s21_deg s11_db s22_db" > sparam_wide.txt
+set appendwrite
+set wr_singlescale
+wrdata sparam_wide.txt s21_db_wide s21_deg_wide s11_db_wide s22_db_wide
 .endc
 .end
