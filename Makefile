@@ -78,6 +78,15 @@ sim: all
 	@grep -h '^gain_db' build/signoff/vga.sim.sparam/spec/sparam/tt_vctrl_0.3/run.log \
 	  build/signoff/vga.sim.sparam/spec/sparam/tt_vctrl_0.9/run.log
 
+# Verilog-A model fitted at one corner, for chip-level simulation
+CORNER ?= tt
+model: all
+	signoff sim signoff/vga.toml model --corner $(CORNER) --out build/signoff/vga.model.$(CORNER)
+	@mkdir -p build/model
+	cp build/signoff/vga.model.$(CORNER)/spec/model/$(CORNER)/vga_params.spice build/model/vga_$(CORNER).spice
+	cp build/signoff/vga.model.$(CORNER)/spec/model/$(CORNER)/vga.osdi build/model/vga.osdi
+	@echo "model: build/model/vga.osdi and build/model/vga_$(CORNER).spice"
+
 unit:
 	tclsh tests/run_tests.tcl
 	tclsh tests/p1db_tests.tcl

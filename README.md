@@ -98,9 +98,24 @@ signoff/ota_core.toml judges the drawn core on its own (from the same CI run):
 
 The VGA configuration simulates Magic's netlist of the core, as matched by `signoff extract`, with its parallel fingers merged into one device each by tools/merge_fingers.tcl; finger by finger the transient testbenches ran four times longer. Drawing the core moved the rows as the two results tables show. At the OTA outputs the wiring adds about 58 fF, so the maximum gain fell by 1.8 dB and the flatness at the slow corners rose past its limit. At the X nodes it adds about 95 fF, and the drain-strip fringe to the input gates added Gm lag at the floor. The cross-coupled 27 fF capacitors in the feedback network neutralize that, which also widened the range and narrowed the phase spread. The output common mode sits 8 mV lower so that the gain step keeps inside its window. doc/design_review.rst compares the rows and lists the layout's findings.
 
+## Model
+
+model/vga.va is a Verilog-A model of the VGA for chip-level simulation, compiled by OpenVAF. It follows the circuit's equations. The bias law gives k = Gm Zf of the OTA at the control voltage, interpolated in a table of 13 points from 0.3 to 0.9 V. The lag of k at 2 GHz is one pole, and the stage gain is 1 - k. The balun and combiner around the stage give a gain in dB that is linear in |k| between its values at the two control ends. The input and output ports are a conductance and a capacitance each, an input noise voltage sets the noise figure, and a tanh limit at the output source sets the 1 dB compression point. The header of the file lists every parameter with its unit and the run it comes from.
+
+The model testbench (benches/model.tcl, the model bench in signoff/vga.toml) fits the model at every sign-off corner from transistor runs at that corner, with the extracted OTA core: k and its lag over 13 control voltages (bias, balun and OTA with its network, OTA outputs AC-shorted), the 2 GHz gain, port admittances and pin currents of the whole VGA, its noise, and a 2 GHz power sweep from -40 to -15 dBm at maximum gain. It writes the parameters to vga_params.spice in the run folder, compiles the model, runs it in the same testbench and prints the largest difference from the transistors' 2 GHz gain at 0.3, 0.45, 0.6, 0.75 and 0.9 V (gain_error_db), the model's output 1 dB point (op1db_dbm, by tools/p1db.tcl) and the deviation of its gain from a straight line in dB (lin_dev_db, by tools/ctrl_gain.tcl over 25 points). The gain at the two control ends is fitted, so the error there is zero and the three voltages between them test the law. The model keeps the 2 GHz gain, ports, noise and compression, and not the phase or the response over frequency.
+
+## Drop-in
+
+cells/vga.sym is the xschem symbol of the VGA top, with the pins RFIN, RFOUT, VCTRL, IBIAS, VDD and VSS in the order of both the transistor subcircuit and the model. Its `model` attribute names what the instance calls:
+
+- For the transistor-level IP, keep the name x1 and model=vga, and include build/ota_core_extracted.spice (or build/ota_core.spice for the schematic core), build/ota_net.spice, build/balun.spice, build/combiner.spice, build/bias.spice, cells/ota.spice and cells/vga.spice, together with the PDK's corner libraries.
+- For the model, name the instance N1 (ngspice's prefix for a compiled Verilog-A device) and set model=vga_fitted. `make model CORNER=ss_hot` fits it at that corner and leaves build/model/vga.osdi and build/model/vga_ss_hot.spice. Load the first with `pre_osdi build/model/vga.osdi` in the deck's control section (or `osdi` in .spiceinit) and include the second, which holds the `.model vga_fitted vga` card.
+
+Drive RFIN from 50 ohm and load RFOUT with 50 ohm, feed 50 uA into IBIAS and drive VCTRL from a source of 10 kohm or less, as the testbenches do.
+
 ## Tools
 
-The project needs `signoff`, the sign-off command installed with the machine image, together with ngspice 45, xschem 3.4.7, Magic 8.3, Tcl 8.6, GNU make, a Python with the KLayout module (`$PYTHON_EXE`, by default /opt/eda/bin/python) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, so the design is not signed off yet.
+The project needs `signoff`, the sign-off command installed with the machine image, together with ngspice 45, xschem 3.4.7, Magic 8.3, OpenVAF, Tcl 8.6 with tcllib, gnuplot (Debian's gnuplot-nox, for the datasheet plots), GNU make, a Python with the KLayout module (`$PYTHON_EXE`, by default /opt/eda/bin/python) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, so the design is not signed off yet.
 
 ## Use
 
@@ -125,6 +140,8 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 | tools/merge_fingers.tcl | merges the parallel fingers of the extracted core |
 | tools/ota_replicas.tcl | writes replicas of the OTA devices for the headroom testbench |
 | tools/ctrl_gain.tcl | the control-to-gain measurement: range, smallest step, phase span, slope and deviation from a straight line in dB |
+| model/vga.va, benches/model.tcl, benches/model/, tools/model_fit.tcl | the Verilog-A model, its testbench with the transistor and model decks, and the parameter fit |
+| cells/vga.sym | xschem symbol of the VGA top |
 | tools/p1db.tcl | the output 1 dB compression measurement: small-signal gain and the input and output 1 dB points of a power sweep |
 | tools/crossings.tcl | the crossings run behind `make crossings` |
 | tests/ | tests of the measurement code, with inputs in tests/cases/, and the planted layout fault in tests/faults/ |
