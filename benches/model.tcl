@@ -132,6 +132,12 @@ set pins [read_rows pin_table.txt {vctrl_v i_vdd_a v_ibias_v i_vctrl_a} [llength
 set pins_low [model_fit::row_at $pins 0.30]
 set pins_high [model_fit::row_at $pins 0.90]
 
+# Control pin: a resistance to a reference, from the two ends through 10 kohm
+set pin_low [expr {0.3 - 10e3 * [lindex $pins_low 3]}]
+set pin_high [expr {0.9 - 10e3 * [lindex $pins_high 3]}]
+set r_ctrl [expr {($pin_high - $pin_low) / ([lindex $pins_high 3] - [lindex $pins_low 3])}]
+set v_ctrl_ref [expr {$pin_high - $r_ctrl * [lindex $pins_high 3]}]
+
 set parameters [dict create \
     pass_low_db [expr {[lindex [model_fit::row_at $gains 0.30] 1] - $dividers_db
         - [model_fit::stage_db [lindex $first 1] [lindex $first 2]]}] \
@@ -143,7 +149,7 @@ set parameters [dict create \
     v_limit [model_fit::limit_for $op1db_transistor $frequency $g_out $c_out] \
     i_dd_low [expr {[lindex $pins_low 1] - 50e-6}] \
     i_dd_high [expr {[lindex $pins_high 1] - 50e-6}] \
-    r_ctrl [expr {0.9 / [lindex $pins_high 3] - 10e3}] \
+    r_ctrl $r_ctrl v_ctrl_ref $v_ctrl_ref \
     v_ibias [lindex $pins_high 2]]
 set index 0
 foreach row $law {

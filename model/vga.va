@@ -24,7 +24,9 @@
 //                           2 GHz and 0.9 V (compression run)
 //   i_dd_low        A       supply current at VCTRL 0.3 V (gain run)
 //   i_dd_high       A       supply current at VCTRL 0.9 V (gain run)
-//   r_ctrl          ohm     DC resistance into VCTRL (gain run)
+//   r_ctrl          ohm     DC resistance from VCTRL to the internal reference
+//   v_ctrl_ref      V       that reference, both from the control current at
+//                           0.3 and 0.9 V (gain run)
 //   v_ibias         V       IBIAS pin voltage at 50 uA (gain run)
 //
 // Equations, VCTRL in volts:
@@ -93,7 +95,8 @@ module vga(rfin, rfout, vctrl, ibias, vdd, vss);
     parameter real v_limit = 0.3 from (0:inf);
     parameter real i_dd_low = 10e-3 from [0:inf);
     parameter real i_dd_high = 15e-3 from [0:inf);
-    parameter real r_ctrl = 1.5e6 from (0:inf);
+    parameter real r_ctrl = 1.9e6 from (0:inf);
+    parameter real v_ctrl_ref = 0.57;
     parameter real v_ibias = 0.5 from (0:inf);
 
     real position, fraction, k_below, k_above, lag_below, lag_above;
@@ -159,7 +162,7 @@ module vga(rfin, rfout, vctrl, ibias, vdd, vss);
 
         // supply, control and reference pins
         I(vdd, vss) <+ i_dd_low + (i_dd_high - i_dd_low) * share;
-        I(vctrl, vss) <+ V(vctrl, vss) / r_ctrl;
+        I(vctrl, vss) <+ (V(vctrl, vss) - v_ctrl_ref) / r_ctrl;
         I(ibias, vss) <+ 50e-6 * V(ibias, vss) / v_ibias;
     end
 endmodule
