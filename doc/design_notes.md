@@ -67,6 +67,14 @@ Each entry is a design failure met while building the amplifier, with its cause 
 | The gain step's highest output common mode read 0.7209 V at ss_hot against 0.72 V with the drawn core (CI run) | The extracted core and the neutralization capacitors raised the step's common-mode overshoot by about 7 mV | The VOCM divider's lower leg R5 from 22.4 to 22.0 um (VOCM 0.312 VDD), 8 mV lower output common mode: 0.713 V at ss_hot (`signoff sim signoff/vga.toml function`, extracted) |
 | The headroom testbench could not read the core's devices | The extracted devices carry new names | Replicas of the OTA devices at the core's node voltages (tools/ota_replicas.tcl) give V_DS and V_dsat |
 
+## Model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A pass gain held constant around the stage would have missed the transistors by up to 1.2 dB at tt | The gain left after 1 - k is taken out rises from 3.70 dB at VCTRL 0.3 V to 4.86 dB at 0.9 V (model testbench's law and gain tables at tt, extracted core), because the stage's loading and the short-circuit k differ more as k grows | The pass gain is linear in \|k\| in dB between its values at the two ends; it stays within 0.06 dB of the table at 0.5 and 0.6 V, and the model's largest error is 0.07 to 0.20 dB over the corners |
+| The model's k table sat 2 mV off the transistors' at each end | The model took VCTRL as a resistance to ground, while the pin sees 1.86 Mohm to the bias reference at 0.566 V, which moves the pin 1.4 to 1.8 mV through the testbench's 10 kohm | The control pin is a resistance to a reference, both fitted from the control current at 0.3 and 0.9 V; the error at tt fell from 0.10 to 0.07 dB |
+| The port admittance table came out empty | An ngspice vector belongs to the plot of its analysis, so the input admittance was gone after the run driven from the output | The input figures are kept in control variables before the second run |
+
 ## Testbenches
 
 | Failure | Cause | Fix |
