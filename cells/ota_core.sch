@@ -61,12 +61,12 @@ PMOS reference at tt} 2470 -120 0 0 0.2 0.2 {}
 T {low density for small V_dsat
 in the PB mirrors} 2470 -795 0 0 0.2 0.2 {}
 T {Cascode gate replica} 2720 -965 0 0 0.4 0.4 {}
-T {33 uA into
-XT at tt} 2900 -665 0 0 0.2 0.2 {}
+T {4 uA into XT at tt,
+the fixed share} 2900 -665 0 0 0.2 0.2 {}
 T {pull-up, no device to
 saturate near VDD} 3220 -750 0 0 0.2 0.2 {}
 T {one cascode finger} 3110 -430 0 0 0.2 0.2 {}
-T {puts X 0.26 V above S at tt, VCTRL 0.9 V} 3110 -240 0 0 0.2 0.2 {}
+T {puts X 0.29 V above S at tt, VCTRL 0.9 V} 3110 -240 0 0 0.2 0.2 {}
 T {Input common-mode replica and PMOS follower} -1200 55 0 0 0.4 0.4 {}
 T {copy of the steered tail, 1/40} -1070 502 0 0 0.2 0.2 {}
 T {copy of the floor tail, 1/40} -810 502 0 0 0.2 0.2 {}
@@ -101,6 +101,10 @@ T {VOCM 0.312 VDD, the sense ratio times 0.62 VDD} 2040 190 0 0 0.2 0.2 {}
 T {lower leg, VOCM 0.374 V at tt, 1 um wide for matching} 2030 560 0 0 0.2 0.2 {}
 T {0.15 pF decoupling} 1860 415 0 0 0.2 0.2 {}
 T {halves the sensed common mode for the PMOS pair} 2730 560 0 0 0.2 0.2 {}
+T {floor-current share of XT,
+so X - S holds with the rppd corner} 3360 -965 0 0 0.2 0.2 {}
+T {1:5 on M42, 31 uA at tt} 3450 -630 0 0 0.2 0.2 {}
+T {copy of the floor tail, 20 um, 6.3 uA at tt} 3380 -500 0 0 0.2 0.2 {}
 N -680 -820 -180 -820 {}
 N -180 -820 180 -820 {}
 N -680 -40 -540 -40 {}
@@ -344,6 +348,22 @@ N 2000 530 2000 940 {}
 N 1840 530 1840 940 {}
 N 2700 380 2700 470 {}
 N 2700 530 2700 940 {}
+N 3300 -820 3360 -820 {}
+N 3360 -820 3540 -820 {}
+N 3360 -820 3360 -720 {}
+N 3540 -820 3540 -720 {}
+N 3360 -690 3360 -660 {}
+N 3360 -660 3360 -590 {}
+N 3300 -660 3360 -660 {}
+N 3360 -660 3440 -660 {}
+N 3300 -720 3300 -660 {}
+N 3300 -720 3320 -720 {}
+N 3440 -720 3440 -660 {}
+N 3440 -720 3500 -720 {}
+N 3540 -690 3540 -620 {}
+N 3280 -560 3320 -560 {}
+N 3360 -560 3440 -560 {}
+N 3360 -530 3360 -480 {}
 C {devices/iopin.sym} -1400 -960 0 0 {name=p_inp lab=INP}
 C {devices/iopin.sym} -1400 -920 0 0 {name=p_inn lab=INN}
 C {devices/iopin.sym} -1400 -880 0 0 {name=p_outp lab=OUTP}
@@ -387,7 +407,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -640 260 0 0 {name=M22 l=1u w=64u ng=4 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 460 0 0 {name=M23 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 720 0 0 {name=M24 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 720 0 0 {name=M25 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 720 0 0 {name=M26 l=2u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 720 0 0 {name=M26 l=2u w=220u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 260 0 1 {name=M27 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 460 0 0 {name=M28 l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 720 0 0 {name=M29 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -395,7 +415,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 280 600 0 0 {name=M30 l=0.26u w=256u ng=64 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 260 0 0 {name=M31 l=0.5u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 3080 -720 0 0 {name=R2 w=0.5e-6 l=15e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -480 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -720 0 0 {name=M33 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -720 0 0 {name=M33 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3080 -300 0 0 {name=R3 w=1e-6 l=51.5e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} 2000 260 0 0 {name=R4 w=1e-6 l=48.6e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} 2000 500 0 0 {name=R5 w=1e-6 l=22e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
@@ -480,3 +500,12 @@ C {devices/lab_pin.sym} 1900 160 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1740 940 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1760 360 0 0 {name=l71 sig_type=std_logic lab=VOCM}
 C {devices/lab_pin.sym} 2700 380 1 0 {name=l72 sig_type=std_logic lab=CMS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -720 0 0 {name=M42 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -720 0 0 {name=M43 l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3340 -560 0 0 {name=M41 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3300 -820 0 0 {name=l73 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} 3420 -660 0 0 {name=l74 sig_type=std_logic lab=TQ}
+C {devices/lab_pin.sym} 3540 -620 3 0 {name=l75 sig_type=std_logic lab=XT}
+C {devices/lab_pin.sym} 3280 -560 0 0 {name=l76 sig_type=std_logic lab=TAILF}
+C {devices/lab_pin.sym} 3440 -560 2 0 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3360 -480 3 0 {name=l78 sig_type=std_logic lab=VSS}

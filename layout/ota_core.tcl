@@ -313,8 +313,11 @@ row tail_d [list [list mos $m13] \
         [list mos {M25 n 10 2 2 TAILF VSS SR}] [list mos {M24 n 10 0.5 4 TG VSS SR}] \
         [list mos $m13]] \
     {{VSS 1.5} {S 1.0} {TG 0.4} {TAIL 0.4} {TR 0.4} {SR 0.4} {TAILF 0.4}}
-set m26 {M26 n 10 2 9 SR VSS SR}
-row replica_n [list [list mos $m26] [list mos $m26]] {{VSS 1.0} {SR 0.4}}
+
+# SR diode and the floor-current copy for XT
+set m26 {M26 n 10 2 11 SR VSS SR}
+row replica_n [list [list mos $m26] [list mos $m26] [list mos {M41 n 10 2 2 TAILF VSS TQ}]] \
+    {{VSS 1.0} {SR 0.4} {TAILF 0.4} {TQ 0.4}}
 
 # NMOS mirrors: ICM reference, PB sink, follower bias, CM amplifier mirror
 row mirror_n [list [list mos {M15 n 2 0.5 8 ICM VSS ICM}] [list mos {M16 n 2 0.5 6 ICM VSS PB}] \
@@ -370,13 +373,16 @@ row follower [list [list mos $m31] [list mos $m30] [list mos $m30] [list mos $m3
     {{VDD 0.6} {PB 0.4} {VINCM 0.4} {VG 0.4} {VSS 0.6}}
 
 # PMOS references
-row reference_p [list [list mos {M17 p 4 0.5 24 PB VDD PB}] [list mos {M33 p 4 0.5 16 PB VDD XT}] \
+row reference_p [list [list mos {M17 p 4 0.5 24 PB VDD PB}] [list mos {M33 p 4 0.5 2 PB VDD XT}] \
         [list mos {M27 p 4 0.5 4 PB VDD VR}] [list mos {M28 p 4 0.26 4 VG VR VG}] \
         [list mos {M40 p 2 0.26 2 VSS VDD CZ}] [list mos {M18 p 1 0.5 2 PB VDD ICAS}]] \
     {{VDD 0.6} {PB 0.4} {XT 0.4} {VR 0.4} {VG 0.4} {CZ 0.4} {VSS 0.4} {ICAS 0.4}}
-row replica_p [list [list mos {M21 p 16 1 4 TR VDD TR}] [list mos {M22 p 16 1 4 TR VDD VR}] \
+
+# XT share mirror, input common-mode replica mirror, CM compensation
+row replica_p [list [list mos {M42 p 4 1 2 TQ VDD TQ}] [list mos {M43 p 4 1 10 TQ VDD XT}] \
+        [list mos {M21 p 16 1 4 TR VDD TR}] [list mos {M22 p 16 1 4 TR VDD VR}] \
         [list mos {M39 p 8 5 8 LOAD CZ CZ}]] \
-    {{VDD 0.6} {TR 0.4} {VR 0.4} {CZ 0.4} {LOAD 0.4}}
+    {{VDD 0.6} {TR 0.4} {VR 0.4} {CZ 0.4} {LOAD 0.4} {TQ 0.4} {XT 0.4}}
 
 # Resistors
 row resistor_a [list [list res {R3 rppd 1 51.5 XT SR}] [list res {R1 rppd 1 20 TG VSS}] \
@@ -406,7 +412,7 @@ set spines {
     CGP -23.5 0.4  CGN 23.5 0.4  OUTN -26.5 1.2  OUTP 26.5 1.2
 }
 set outer 53.0
-foreach {side nets} {-1 {TAILF TAIL TR ICAS VCAS PB VG CMS S VDD VSS}
+foreach {side nets} {-1 {TAILF TAIL TR ICAS VCAS PB VG CMS S VDD VSS TQ}
                      1 {TG SR XT VR DA LOAD VOCM CZ S VDD VSS}} {
     set edge $outer
     foreach net $nets {
