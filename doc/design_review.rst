@@ -151,7 +151,7 @@ cases below are those measurements, with the run that now covers each.
      - blocker
      - Tracking input common mode, resistor pull-up for VCAS, PMOS-input CM amplifier, VOCM from a supply divider
      - Rows ota_headroom and ota_output_cm (power testbench)
-     - Smallest margin 0.055 V; output common mode 0.677 to 0.683 V at 1.08 V (met). The crossings ff at 85 C, 1.08 V (-0.010 V) and ss with bcs passives (0.022 V) miss (listed)
+     - Smallest margin 0.055 V; output common mode 0.677 to 0.683 V at 1.08 V (met). The crossing ss with bcs passives reads 0.052 V with the floor-current share into XT (met); ff at 85 C, 1.08 V reads -0.012 V (listed, three attempts in the design notes)
    * - 3
      - Output compression near -6.3 dBm against -4 dBm
      - minor (stretch)
@@ -304,9 +304,9 @@ ss_cold. Figures in the status column come from the CI run on commit
    * - 9
      - The crossings run (make crossings) was not repeated with the drawn core
      - minor
-     - None in this change
+     - Rerun with the extracted core
      - doc/crossings.md
-     - Open: its figures are from the schematic core
+     - Closed. The headroom at ff_hot_low and the flatness at ff_wcs_cold (3.18 dB) miss (listed)
 
 Row by row, the drawn core moved the VGA's worst figures as follows (schematic:
 CI run on commit 816de89 with estimated wire loads and without C12 and C13;

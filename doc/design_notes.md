@@ -31,6 +31,7 @@ Each entry is a design failure met while building the amplifier, with its cause 
 | Flatness 3.48 dB at ss_cold once the balanced combiner was in | The combiner's mirror path added 50 to 60 fF on OTAP, on top of 80 um cascodes, 60 um loads and a 560 um balun cascode | Cascodes 64 um, loads 48 um, balun cascode 400 um: flatness 2.72 dB at ss_cold and NF 7.46 dB at ss_hot |
 | Two bias devices shorted to each other's nodes in the generated schematic | The label-only writer placed a new device's labels on the coordinates of an existing one, and xschem joined the nets | Found by a netlist check, device moved; the OTA schematics are now drawn with wires |
 | Gain range down to 12.24 dB in 20 mismatch samples at tt | The floor constant-gm cell's single 4 um finger and its 1:4 replica set the floor current through their V_th difference | The floor cell runs at four fingers (16 um), range 13.5 dB or more over the samples (`signoff sim signoff/vga.toml ctrl --corner tt`) |
+| Input pair 0.022 V above V_dsat at ss, 85 C, 1.08 V with bcs passives (crossing ss_bcs_hot, `signoff sim crossings/vga.toml power`) | X - S was set by the PB current, which does not follow the resistors, through the rppd resistor R3, less about 0.25 V of V_GS offsets. The bcs resistance took about 0.03 V off it | Most of R3's current comes from the floor current ITF, which rises as the resistors fall: M41 copies it, M42 and M43 mirror it 1:5 into XT (31 uA at tt), and M33 keeps a fixed 4 uA. M26 is 220 um wide for the larger current into SR. Smallest margin 0.052 V at ss_bcs_hot and at ss_hot, 0.053 V at ss_cold, 0.060 V at tt (`signoff sim crossings/vga.toml power` and `signoff sim signoff/vga.toml power`, extracted core) |
 
 ## Bias
 
@@ -96,5 +97,29 @@ The phase span of 105 to 117 deg and the headroom misses of the first landing we
 | Target | Best figure | Why |
 |---|---|---|
 | Output 1 dB compression of -4 dBm at 2 GHz, maximum gain (stretch) | About -5.2 dBm out: gain 19.80 dB at -25 dBm in against 20.82 dB AC, then 17.84 dB at -20 dBm (`make compression`, transient at tt, schematic) | The input pair runs at gm/Id 13 at full scale and steers fully near -20 dBm in. Degeneration or a higher overdrive would need 0.05 to 0.1 V more of the 1.08 V stack, which has 0.055 V to spare |
-| Gain flatness of 3 dB at maximum gain with the drawn OTA core | 4.41 dB at ss_cold and 3.90 dB at ss_hot against 2.66 dB worst on the schematic (CI run on commit 7f126ac, extracted core) | The stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and Zf of 746 ohm with the output node's capacitance puts a pole near 1.05 GHz at ss_cold once the drawn core adds about 58 fF at each output. Sizing the X-node and output wiring for the cascode current (1.2 um) cost 0.17 dB of it at ss_cold. Three attempts: (1) layout, finger Metal2 only where the straps land, output tracks kept clear with shields against their cascode gates, the loads beside the cascodes, which took the first drawn core's 4.27 dB to 4.03 dB at ss_cold; (2) input coupling capacitors C3 and C4 cut from 2.2 to 0.38 pF to trim the low band, 3.87 dB and 0.8 dB less gain, not kept; (3) Zf's resistor 18% shorter with the floor and steered tail 33% and 20% higher, 2.89 dB with the gain range at 13.4 dB, not kept because the input pair's headroom fell to 0.020 V at ss_cold, where VCAS sits at VDD. The row needs more transconductance at the same headroom, or less output capacitance from the loads and the combiner's input devices |
-| Headroom at the crossings ff, 85 C, 1.08 V and ss with bcs passives, 85 C, 1.08 V | -0.010 V and 0.022 V (`make crossings`, listed in signoff/pending) | See doc/crossings.md and the pending list |
+| Gain flatness of 3 dB at maximum gain with the drawn OTA core | 4.41 dB at ss_cold and 3.90 dB at ss_hot against 2.66 dB worst on the schematic (CI run on commit 7f126ac, extracted core), and 3.18 dB at the crossing ff_wcs_cold (`make crossings`, extracted core) | The stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and Zf of 746 ohm with the output node's capacitance puts a pole near 1.05 GHz at ss_cold once the drawn core adds about 58 fF at each output. Sizing the X-node and output wiring for the cascode current (1.2 um) cost 0.17 dB of it at ss_cold. Three attempts: (1) layout, finger Metal2 only where the straps land, output tracks kept clear with shields against their cascode gates, the loads beside the cascodes, which took the first drawn core's 4.27 dB to 4.03 dB at ss_cold; (2) input coupling capacitors C3 and C4 cut from 2.2 to 0.38 pF to trim the low band, 3.87 dB and 0.8 dB less gain, not kept; (3) Zf's resistor 18% shorter with the floor and steered tail 33% and 20% higher, 2.89 dB with the gain range at 13.4 dB, not kept because the input pair's headroom fell to 0.020 V at ss_cold, where VCAS sits at VDD. The row needs more transconductance at the same headroom, or less output capacitance from the loads and the combiner's input devices |
+| Headroom at the crossing ff, 85 C, 1.08 V with bcs passives (ff_hot_low) | -0.012 V as built (M29 at VCTRL 0.3 V, `signoff sim crossings/vga.toml power --corner ff_hot_low`, extracted core). The best attempt reached 0.002 V on the schematic and missed ss_bcs_hot | The signal stack does not fit 1.08 V at that corner's currents. The analysis and three attempts are under "Headroom at the fast, hot, low-supply crossing" |
+
+## Headroom at the fast, hot, low-supply crossing
+
+At ff, 85 C, 1.08 V with bcs passives (ff_hot_low in crossings/vga.toml), the bias cell's currents are well above typical: the floor current is 23.8 uA against 18.8 uA and the full-scale tail 2.0 mA against 1.42 mA. The threshold of the L = 2 um NMOS falls to 0.12 V there. With the core as committed before the floor-current share, the headroom row read -0.010 V, and more than the floor diodes stood under 0.05 V (`signoff sim crossings/vga.toml power --corner ff_hot_low`, extracted core):
+
+| Devices | Margin | Cause |
+|---|---|---|
+| M29 | -0.010 V at VCTRL 0.3 V | VG at 0.157 V against a V_dsat of 0.167 V |
+| M12, M24, M25, M26 | -0.001 to 0.015 V | The diodes M12 and M26 at V_GS, and the copies M24 and M25 at V_DS, of 0.14 to 0.16 V against a V_dsat of 0.13 to 0.15 V |
+| M5, M6 | 0.024 V | 1.08 mA at gm/Id 4, so V_dsat is 0.385 V |
+| M10, M11 | 0.033 V | S at 0.179 V against a V_dsat of 0.145 V |
+| M1, M2 | 0.048 V | X - S of 0.239 V against a V_dsat of 0.192 V |
+
+At VCTRL 0.9 V the signal stack needs V_dsat of 0.145 V (M10), 0.192 V (M1), 0.203 V (M3) and 0.385 V (M5), which with 0.05 V above each comes to 1.125 V against the 1.08 V supply. The output common mode cannot rise to share the shortfall, because the gain step's highest output common mode is already 0.713 V at ss_hot against 0.72 V. S follows the floor diode's V_GS at every corner, so a denser floor mirror lifts S at the slow corners too, where the input pair and cascode have only 0.02 to 0.035 V to spare.
+
+Attempt 1 also ran on the extracted core, which gives the same operating point as the schematic because only capacitance is extracted. Attempts 2 and 3 ran on the schematic core (`signoff sim power` at each corner).
+
+| Attempt | Change | ff_hot_low | ss_bcs_hot | Result |
+|---|---|---|---|---|
+| 1 | Floor-current share into XT (M41, M42, M43), M33 from 64 to 8 um, M26 from 180 to 220 um | -0.012 V (M29 at VCTRL 0.3 V, the cascode M3 at -0.003 V at 0.9 V) | 0.052 V | Kept, because it meets ss_bcs_hot and every CI row. ITF also rises with the ff process and with temperature, so X rose by about 0.05 V at ff_hot_low and the cascode left saturation there. The 2 GHz gain at that crossing fell by 0.13 dB to 18.32 dB (`signoff sim crossings/vga.toml sparam`, extracted core) |
+| 2 | Attempt 1 with the floor mirror at twice its density (M10 400 um, M12 40 um, M20, M25 and M41 10 um, M26 110 um), M29 at L = 1 um, loads M5 and M6 at L = 0.2 um | 0.001 V (M3 at VCTRL 0.9 V), floor diodes and copies 0.020 to 0.037 V | 0.022 V | Not kept. The loads reached 0.067 V, but S rose by about 0.03 V at every corner, and the input pair fell to 0.041 V at ss_hot and 0.038 V at ss_cold |
+| 3 | Attempt 2 with the input pair at 120 um, the cascodes at 96 um, the replica finger M23 at 6 um and R3 at 47 um | 0.002 V (M29 at VCTRL 0.3 V, M3 0.004 V at 0.9 V), floor diodes and copies 0.021 to 0.037 V | 0.049 V | Not kept. The span that the input pair and cascode leave for X at ff_hot_low, VCTRL 0.9 V, is still 0.009 V short, so no setting of X - S passes there. The 50% wider devices also load the nodes that already set the flatness miss |
+
+Closing the row needs less current from the bias cell at ff and 85 C, where its full-scale tail is 41% above typical, or a signal stack with more V_dsat to spare than attempt 3 found.
