@@ -336,10 +336,10 @@ C {devices/lab_pin.sym} 2580 600 2 0 {name=l208 sig_type=std_logic lab=VHIGH}
 C {devices/lab_pin.sym} 2620 630 0 0 {name=l209 sig_type=std_logic lab=RR3}
 C {devices/lab_pin.sym} 2620 600 0 0 {name=l210 sig_type=std_logic lab=VSS}
 T {matches MR1} 2650 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2900 600 0 0 {name=RR3 w=0.5e-6 l=230e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 2900 600 0 0 {name=RR3 w=0.5e-6 l=175e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2900 570 0 0 {name=l211 sig_type=std_logic lab=RR3}
 C {devices/lab_pin.sym} 2900 630 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {VHIGH 0.80 V at tt, rises with temperature} 2920 590 0 0 0.2 0.2 {}
+T {VHIGH 0.67 V at tt} 2920 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 900 0 0 {name=RU1 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 300 870 0 0 {name=l213 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 300 930 0 0 {name=l214 sig_type=std_logic lab=VA}
@@ -402,18 +402,18 @@ C {devices/lab_pin.sym} 220 1770 0 0 {name=l249 sig_type=std_logic lab=PS}
 C {devices/lab_pin.sym} 180 1800 2 0 {name=l250 sig_type=std_logic lab=VA}
 C {devices/lab_pin.sym} 220 1830 0 0 {name=l251 sig_type=std_logic lab=SA2}
 C {devices/lab_pin.sym} 220 1800 0 0 {name=l252 sig_type=std_logic lab=VSS}
-T {wide, so the high span is narrow} 250 1740 0 0 0.2 0.2 {}
+T {three times MSA1, so the high span is narrower} 250 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MSB2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 1770 0 0 {name=l253 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 480 1800 2 0 {name=l254 sig_type=std_logic lab=VHIGH}
 C {devices/lab_pin.sym} 520 1830 0 0 {name=l255 sig_type=std_logic lab=SB2}
 C {devices/lab_pin.sym} 520 1800 0 0 {name=l256 sig_type=std_logic lab=VSS}
 T {complement side, matches MSA2} 550 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1800 0 0 {name=RSA2 w=1e-6 l=9e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 700 1800 0 0 {name=RSA2 w=1e-6 l=12e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 700 1770 0 0 {name=l257 sig_type=std_logic lab=SA2}
 C {devices/lab_pin.sym} 700 1830 0 0 {name=l258 sig_type=std_logic lab=CSB}
-T {2.3 kohm, no narrower, or the tail slews the output common mode} 720 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1800 0 0 {name=RSB2 w=1e-6 l=9e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {3.1 kohm, no narrower, or the tail slews the output common mode} 720 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1800 0 0 {name=RSB2 w=1e-6 l=12e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 900 1770 0 0 {name=l259 sig_type=std_logic lab=SB2}
 C {devices/lab_pin.sym} 900 1830 0 0 {name=l260 sig_type=std_logic lab=CSB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MS1 l=0.26u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -11,15 +11,14 @@ set ref_l 128e-6
 
 # Steering pairs and the control divider
 # The low pair takes 3/8 of the difference current over a wide span centred
-# near 0.5 V, the high pair 5/8 over a narrow span centred near 0.8 V, so the
-# tail current grows roughly geometrically and the gain is near straight in dB.
-# The high pair is not fully steered at 0.9 V at 85 C, which costs range at
-# the hot crossing; its reference is the resistor-heavy one, so it moves up
-# with temperature.
+# near 0.53 V, the high pair 5/8 over a narrower span centred near 0.68 V, so
+# the tail current grows faster towards the top. The high pair must be close to
+# fully steered at 0.9 V at ss and 85 C, or the noise figure at maximum gain
+# passes 8 dB, so the gain still flattens over the last 0.1 V.
 set low_ref_l 115e-6
-set high_ref_l 230e-6
+set high_ref_l 175e-6
 set low_degeneration_l 30e-6
-set high_degeneration_l 9e-6
+set high_degeneration_l 12e-6
 set divider_top 1
 set divider_bottom 10
 
@@ -100,7 +99,7 @@ nmos MR2 1400 600 8u 0.5u 2 VLOW VLOW RR2 VSS "matches MR1"
 resistor rppd RR2 1700 600 0.5e-6 $low_ref_l RR2 VSS "VLOW 0.53 V at tt"
 pmos MF13 2300 600 4u 2u 2 VDD PF VHIGH VDD "floor current, 4.2 uA"
 nmos MR3 2600 600 8u 0.5u 2 VHIGH VHIGH RR3 VSS "matches MR1"
-resistor rppd RR3 2900 600 0.5e-6 $high_ref_l RR3 VSS "VHIGH 0.80 V at tt, rises with temperature"
+resistor rppd RR3 2900 600 0.5e-6 $high_ref_l RR3 VSS "VHIGH 0.67 V at tt"
 
 # Control divider, VA between VCTRL and VREF
 set nodes {VCTRL}
@@ -119,9 +118,9 @@ nmos MSA1 200 1200 10u 0.5u 2 PS VA SA1 VSS "L 0.5 um for a low Vt"
 nmos MSB1 500 1200 10u 0.5u 2 PC VLOW SB1 VSS "complement side, matches MSA1"
 resistor rppd RSA1 700 1200 1e-6 $low_degeneration_l SA1 CSA "7.8 kohm, widens the low span"
 resistor rppd RSB1 900 1200 1e-6 $low_degeneration_l SB1 CSA ""
-nmos MSA2 200 1800 30u 0.5u 6 PS VA SA2 VSS "wide, so the high span is narrow"
+nmos MSA2 200 1800 30u 0.5u 6 PS VA SA2 VSS "three times MSA1, so the high span is narrower"
 nmos MSB2 500 1800 30u 0.5u 6 PC VHIGH SB2 VSS "complement side, matches MSA2"
-resistor rppd RSA2 700 1800 1e-6 $high_degeneration_l SA2 CSB "2.3 kohm, no narrower, or the tail slews the output common mode"
+resistor rppd RSA2 700 1800 1e-6 $high_degeneration_l SA2 CSB "3.1 kohm, no narrower, or the tail slews the output common mode"
 resistor rppd RSB2 900 1800 1e-6 $high_degeneration_l SB2 CSB ""
 pmos MS1 1100 1200 15u 0.26u 3 VDD PS PS VDD "summing diode, small gate so the steered tail turns on as fast as the sinks turn off"
 pmos MS2 1400 1200 30u 0.26u 6 VDD PS ITAIL VDD "ITAIL, twice MS1"
