@@ -280,190 +280,149 @@ C {devices/lab_pin.sym} 1680 300 2 0 {name=l172 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 1720 330 0 0 {name=l173 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 300 0 0 {name=l174 sig_type=std_logic lab=VSS}
 T {difference diode, 32 uA, L 4 um for output resistance} 1750 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MD2A l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 270 0 0 {name=l175 sig_type=std_logic lab=CSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MD2 l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 0 {name=l175 sig_type=std_logic lab=CS}
 C {devices/lab_pin.sym} 1980 300 2 0 {name=l176 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l177 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {low pair tail, 3/8 of ND} 2050 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 300 0 0 {name=MD2B l=4u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 270 0 0 {name=l179 sig_type=std_logic lab=CSB}
-C {devices/lab_pin.sym} 2580 300 2 0 {name=l180 sig_type=std_logic lab=ND}
-C {devices/lab_pin.sym} 2620 330 0 0 {name=l181 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2620 300 0 0 {name=l182 sig_type=std_logic lab=VSS}
-T {high pair tail, 5/8 of ND} 2650 240 0 0 0.2 0.2 {}
+T {steering tail, Vds 0.29 V at VCTRL 0.6 V} 2050 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MF9 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 570 0 0 {name=l183 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 600 2 0 {name=l184 sig_type=std_logic lab=PF}
-C {devices/lab_pin.sym} 220 630 0 0 {name=l185 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 220 600 0 0 {name=l186 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l179 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 600 2 0 {name=l180 sig_type=std_logic lab=PF}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l181 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l182 sig_type=std_logic lab=VDD}
 T {floor current, 4.2 uA} 250 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MR1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 570 0 0 {name=l187 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 480 600 2 0 {name=l188 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 520 630 0 0 {name=l189 sig_type=std_logic lab=RR1}
-C {devices/lab_pin.sym} 520 600 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 570 0 0 {name=l183 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 480 600 2 0 {name=l184 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 520 630 0 0 {name=l185 sig_type=std_logic lab=RR1}
+C {devices/lab_pin.sym} 520 600 0 0 {name=l186 sig_type=std_logic lab=VSS}
 T {L 0.5 um, Vgs 0.30 V falls with temperature} 550 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RR1 w=0.5e-6 l=128e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l191 sig_type=std_logic lab=RR1}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 570 0 0 {name=l187 sig_type=std_logic lab=RR1}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l188 sig_type=std_logic lab=VSS}
 T {rising part 0.28 V, VREF 0.58 V at tt} 820 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MF10 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 570 0 0 {name=l193 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 600 2 0 {name=l194 sig_type=std_logic lab=PF}
-C {devices/lab_pin.sym} 1120 630 0 0 {name=l195 sig_type=std_logic lab=VLOW}
-C {devices/lab_pin.sym} 1120 600 0 0 {name=l196 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 570 0 0 {name=l189 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 600 2 0 {name=l190 sig_type=std_logic lab=PF}
+C {devices/lab_pin.sym} 1120 630 0 0 {name=l191 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 1120 600 0 0 {name=l192 sig_type=std_logic lab=VDD}
 T {floor current, 4.2 uA} 1150 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MR2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 570 0 0 {name=l197 sig_type=std_logic lab=VLOW}
-C {devices/lab_pin.sym} 1380 600 2 0 {name=l198 sig_type=std_logic lab=VLOW}
-C {devices/lab_pin.sym} 1420 630 0 0 {name=l199 sig_type=std_logic lab=RR2}
-C {devices/lab_pin.sym} 1420 600 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 570 0 0 {name=l193 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 1380 600 2 0 {name=l194 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 1420 630 0 0 {name=l195 sig_type=std_logic lab=RR2}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l196 sig_type=std_logic lab=VSS}
 T {matches MR1} 1450 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=RR2 w=0.5e-6 l=115e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1700 570 0 0 {name=l201 sig_type=std_logic lab=RR2}
-C {devices/lab_pin.sym} 1700 630 0 0 {name=l202 sig_type=std_logic lab=VSS}
-T {VLOW 0.53 V at tt} 1720 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=MF13 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 570 0 0 {name=l203 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 600 2 0 {name=l204 sig_type=std_logic lab=PF}
-C {devices/lab_pin.sym} 2320 630 0 0 {name=l205 sig_type=std_logic lab=VHIGH}
-C {devices/lab_pin.sym} 2320 600 0 0 {name=l206 sig_type=std_logic lab=VDD}
-T {floor current, 4.2 uA} 2350 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MR3 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 570 0 0 {name=l207 sig_type=std_logic lab=VHIGH}
-C {devices/lab_pin.sym} 2580 600 2 0 {name=l208 sig_type=std_logic lab=VHIGH}
-C {devices/lab_pin.sym} 2620 630 0 0 {name=l209 sig_type=std_logic lab=RR3}
-C {devices/lab_pin.sym} 2620 600 0 0 {name=l210 sig_type=std_logic lab=VSS}
-T {matches MR1} 2650 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2900 600 0 0 {name=RR3 w=0.5e-6 l=175e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 2900 570 0 0 {name=l211 sig_type=std_logic lab=RR3}
-C {devices/lab_pin.sym} 2900 630 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {VHIGH 0.67 V at tt} 2920 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=RR2 w=0.5e-6 l=128e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1700 570 0 0 {name=l197 sig_type=std_logic lab=RR2}
+C {devices/lab_pin.sym} 1700 630 0 0 {name=l198 sig_type=std_logic lab=VSS}
+T {matches RR1} 1720 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 900 0 0 {name=RU1 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 300 870 0 0 {name=l213 sig_type=std_logic lab=VCTRL}
-C {devices/lab_pin.sym} 300 930 0 0 {name=l214 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 300 870 0 0 {name=l199 sig_type=std_logic lab=VCTRL}
+C {devices/lab_pin.sym} 300 930 0 0 {name=l200 sig_type=std_logic lab=VA}
 T {136 kohm units, VA takes 10/11 of VCTRL - VREF} 320 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 500 900 0 0 {name=RU2 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 500 870 0 0 {name=l215 sig_type=std_logic lab=VA}
-C {devices/lab_pin.sym} 500 930 0 0 {name=l216 sig_type=std_logic lab=DB1}
+C {devices/lab_pin.sym} 500 870 0 0 {name=l201 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 500 930 0 0 {name=l202 sig_type=std_logic lab=DB1}
 C {sg13g2_pr/rhigh.sym} 700 900 0 0 {name=RU3 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 700 870 0 0 {name=l217 sig_type=std_logic lab=DB1}
-C {devices/lab_pin.sym} 700 930 0 0 {name=l218 sig_type=std_logic lab=DB2}
+C {devices/lab_pin.sym} 700 870 0 0 {name=l203 sig_type=std_logic lab=DB1}
+C {devices/lab_pin.sym} 700 930 0 0 {name=l204 sig_type=std_logic lab=DB2}
 C {sg13g2_pr/rhigh.sym} 900 900 0 0 {name=RU4 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 900 870 0 0 {name=l219 sig_type=std_logic lab=DB2}
-C {devices/lab_pin.sym} 900 930 0 0 {name=l220 sig_type=std_logic lab=DB3}
+C {devices/lab_pin.sym} 900 870 0 0 {name=l205 sig_type=std_logic lab=DB2}
+C {devices/lab_pin.sym} 900 930 0 0 {name=l206 sig_type=std_logic lab=DB3}
 C {sg13g2_pr/rhigh.sym} 1100 900 0 0 {name=RU5 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1100 870 0 0 {name=l221 sig_type=std_logic lab=DB3}
-C {devices/lab_pin.sym} 1100 930 0 0 {name=l222 sig_type=std_logic lab=DB4}
+C {devices/lab_pin.sym} 1100 870 0 0 {name=l207 sig_type=std_logic lab=DB3}
+C {devices/lab_pin.sym} 1100 930 0 0 {name=l208 sig_type=std_logic lab=DB4}
 C {sg13g2_pr/rhigh.sym} 1300 900 0 0 {name=RU6 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1300 870 0 0 {name=l223 sig_type=std_logic lab=DB4}
-C {devices/lab_pin.sym} 1300 930 0 0 {name=l224 sig_type=std_logic lab=DB5}
+C {devices/lab_pin.sym} 1300 870 0 0 {name=l209 sig_type=std_logic lab=DB4}
+C {devices/lab_pin.sym} 1300 930 0 0 {name=l210 sig_type=std_logic lab=DB5}
 C {sg13g2_pr/rhigh.sym} 1500 900 0 0 {name=RU7 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1500 870 0 0 {name=l225 sig_type=std_logic lab=DB5}
-C {devices/lab_pin.sym} 1500 930 0 0 {name=l226 sig_type=std_logic lab=DB6}
+C {devices/lab_pin.sym} 1500 870 0 0 {name=l211 sig_type=std_logic lab=DB5}
+C {devices/lab_pin.sym} 1500 930 0 0 {name=l212 sig_type=std_logic lab=DB6}
 C {sg13g2_pr/rhigh.sym} 1700 900 0 0 {name=RU8 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1700 870 0 0 {name=l227 sig_type=std_logic lab=DB6}
-C {devices/lab_pin.sym} 1700 930 0 0 {name=l228 sig_type=std_logic lab=DB7}
+C {devices/lab_pin.sym} 1700 870 0 0 {name=l213 sig_type=std_logic lab=DB6}
+C {devices/lab_pin.sym} 1700 930 0 0 {name=l214 sig_type=std_logic lab=DB7}
 C {sg13g2_pr/rhigh.sym} 1900 900 0 0 {name=RU9 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1900 870 0 0 {name=l229 sig_type=std_logic lab=DB7}
-C {devices/lab_pin.sym} 1900 930 0 0 {name=l230 sig_type=std_logic lab=DB8}
+C {devices/lab_pin.sym} 1900 870 0 0 {name=l215 sig_type=std_logic lab=DB7}
+C {devices/lab_pin.sym} 1900 930 0 0 {name=l216 sig_type=std_logic lab=DB8}
 C {sg13g2_pr/rhigh.sym} 2100 900 0 0 {name=RU10 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 2100 870 0 0 {name=l231 sig_type=std_logic lab=DB8}
-C {devices/lab_pin.sym} 2100 930 0 0 {name=l232 sig_type=std_logic lab=DB9}
+C {devices/lab_pin.sym} 2100 870 0 0 {name=l217 sig_type=std_logic lab=DB8}
+C {devices/lab_pin.sym} 2100 930 0 0 {name=l218 sig_type=std_logic lab=DB9}
 C {sg13g2_pr/rhigh.sym} 2300 900 0 0 {name=RU11 w=0.5e-6 l=50e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 2300 870 0 0 {name=l233 sig_type=std_logic lab=DB9}
-C {devices/lab_pin.sym} 2300 930 0 0 {name=l234 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 2300 870 0 0 {name=l219 sig_type=std_logic lab=DB9}
+C {devices/lab_pin.sym} 2300 930 0 0 {name=l220 sig_type=std_logic lab=VREF}
 C {sg13g2_pr/cap_cmim.sym} 2300 1200 0 0 {name=CVA model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 1170 0 0 {name=l235 sig_type=std_logic lab=VA}
-C {devices/lab_pin.sym} 2300 1230 0 0 {name=l236 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2300 1170 0 0 {name=l221 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 2300 1230 0 0 {name=l222 sig_type=std_logic lab=VSS}
 T {30 fF, the control moves no faster than the OTA common mode follows} 2320 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MSA1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1170 0 0 {name=l237 sig_type=std_logic lab=PS}
-C {devices/lab_pin.sym} 180 1200 2 0 {name=l238 sig_type=std_logic lab=VA}
-C {devices/lab_pin.sym} 220 1230 0 0 {name=l239 sig_type=std_logic lab=SA1}
-C {devices/lab_pin.sym} 220 1200 0 0 {name=l240 sig_type=std_logic lab=VSS}
-T {L 0.5 um for a low Vt} 250 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MSB1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1170 0 0 {name=l241 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 480 1200 2 0 {name=l242 sig_type=std_logic lab=VLOW}
-C {devices/lab_pin.sym} 520 1230 0 0 {name=l243 sig_type=std_logic lab=SB1}
-C {devices/lab_pin.sym} 520 1200 0 0 {name=l244 sig_type=std_logic lab=VSS}
-T {complement side, matches MSA1} 550 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1200 0 0 {name=RSA1 w=1e-6 l=30e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 700 1170 0 0 {name=l245 sig_type=std_logic lab=SA1}
-C {devices/lab_pin.sym} 700 1230 0 0 {name=l246 sig_type=std_logic lab=CSA}
-T {7.8 kohm, widens the low span} 720 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=RSB1 w=1e-6 l=30e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 900 1170 0 0 {name=l247 sig_type=std_logic lab=SB1}
-C {devices/lab_pin.sym} 900 1230 0 0 {name=l248 sig_type=std_logic lab=CSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MSA2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1770 0 0 {name=l249 sig_type=std_logic lab=PS}
-C {devices/lab_pin.sym} 180 1800 2 0 {name=l250 sig_type=std_logic lab=VA}
-C {devices/lab_pin.sym} 220 1830 0 0 {name=l251 sig_type=std_logic lab=SA2}
-C {devices/lab_pin.sym} 220 1800 0 0 {name=l252 sig_type=std_logic lab=VSS}
-T {three times MSA1, so the high span is narrower} 250 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MSB2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1770 0 0 {name=l253 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 480 1800 2 0 {name=l254 sig_type=std_logic lab=VHIGH}
-C {devices/lab_pin.sym} 520 1830 0 0 {name=l255 sig_type=std_logic lab=SB2}
-C {devices/lab_pin.sym} 520 1800 0 0 {name=l256 sig_type=std_logic lab=VSS}
-T {complement side, matches MSA2} 550 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1800 0 0 {name=RSA2 w=1e-6 l=12e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 700 1770 0 0 {name=l257 sig_type=std_logic lab=SA2}
-C {devices/lab_pin.sym} 700 1830 0 0 {name=l258 sig_type=std_logic lab=CSB}
-T {3.1 kohm, no narrower, or the tail slews the output common mode} 720 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1800 0 0 {name=RSB2 w=1e-6 l=12e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 900 1770 0 0 {name=l259 sig_type=std_logic lab=SB2}
-C {devices/lab_pin.sym} 900 1830 0 0 {name=l260 sig_type=std_logic lab=CSB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MSA l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1170 0 0 {name=l223 sig_type=std_logic lab=PS}
+C {devices/lab_pin.sym} 180 1200 2 0 {name=l224 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 220 1230 0 0 {name=l225 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 220 1200 0 0 {name=l226 sig_type=std_logic lab=VSS}
+T {L 0.5 um for a low Vt, CS sits at 0.47 V} 250 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MSB l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1170 0 0 {name=l227 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 480 1200 2 0 {name=l228 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 520 1230 0 0 {name=l229 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 520 1200 0 0 {name=l230 sig_type=std_logic lab=VSS}
+T {complement side, matches MSA} 550 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1200 0 0 {name=RSA w=1e-6 l=6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 700 1170 0 0 {name=l231 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 700 1230 0 0 {name=l232 sig_type=std_logic lab=CS}
+T {1.56 kohm, 50 mV at full steer} 720 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=RSB w=1e-6 l=6e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 900 1170 0 0 {name=l233 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=l234 sig_type=std_logic lab=CS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MS1 l=0.26u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1170 0 0 {name=l261 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 1200 2 0 {name=l262 sig_type=std_logic lab=PS}
-C {devices/lab_pin.sym} 1120 1230 0 0 {name=l263 sig_type=std_logic lab=PS}
-C {devices/lab_pin.sym} 1120 1200 0 0 {name=l264 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 1170 0 0 {name=l235 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 1200 2 0 {name=l236 sig_type=std_logic lab=PS}
+C {devices/lab_pin.sym} 1120 1230 0 0 {name=l237 sig_type=std_logic lab=PS}
+C {devices/lab_pin.sym} 1120 1200 0 0 {name=l238 sig_type=std_logic lab=VDD}
 T {summing diode, small gate so the steered tail turns on as fast as the sinks turn off} 1150 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MS2 l=0.26u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1170 0 0 {name=l265 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 1200 2 0 {name=l266 sig_type=std_logic lab=PS}
-C {devices/lab_pin.sym} 1420 1230 0 0 {name=l267 sig_type=std_logic lab=ITAIL}
-C {devices/lab_pin.sym} 1420 1200 0 0 {name=l268 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 1170 0 0 {name=l239 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 1200 2 0 {name=l240 sig_type=std_logic lab=PS}
+C {devices/lab_pin.sym} 1420 1230 0 0 {name=l241 sig_type=std_logic lab=ITAIL}
+C {devices/lab_pin.sym} 1420 1200 0 0 {name=l242 sig_type=std_logic lab=VDD}
 T {ITAIL, twice MS1} 1450 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=MC1 l=0.26u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1170 0 0 {name=l269 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1680 1200 2 0 {name=l270 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 1720 1230 0 0 {name=l271 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 1720 1200 0 0 {name=l272 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 1170 0 0 {name=l243 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 1200 2 0 {name=l244 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1720 1230 0 0 {name=l245 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1720 1200 0 0 {name=l246 sig_type=std_logic lab=VDD}
 T {complement diode, matches MS1} 1750 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MC2 l=0.26u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1170 0 0 {name=l273 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 1200 2 0 {name=l274 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 2020 1230 0 0 {name=l275 sig_type=std_logic lab=ICAS}
-C {devices/lab_pin.sym} 2020 1200 0 0 {name=l276 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l247 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 1200 2 0 {name=l248 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l249 sig_type=std_logic lab=ICAS}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l250 sig_type=std_logic lab=VDD}
 T {ICAS, full scale less ITAIL} 2050 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=l277 sig_type=std_logic lab=ITAIL}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=l278 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=l251 sig_type=std_logic lab=ITAIL}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=l252 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 400 1470 0 0 {name=l279 sig_type=std_logic lab=ICM}
-C {devices/lab_pin.sym} 400 1530 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=l253 sig_type=std_logic lab=ICM}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=l254 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 600 1470 0 0 {name=l281 sig_type=std_logic lab=ICMB}
-C {devices/lab_pin.sym} 600 1530 0 0 {name=l282 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l255 sig_type=std_logic lab=ICMB}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=l256 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 800 1470 0 0 {name=l283 sig_type=std_logic lab=ICG}
-C {devices/lab_pin.sym} 800 1530 0 0 {name=l284 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=l257 sig_type=std_logic lab=ICG}
+C {devices/lab_pin.sym} 800 1530 0 0 {name=l258 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1000 1500 0 0 {name=C5 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1470 0 0 {name=l285 sig_type=std_logic lab=ICS}
-C {devices/lab_pin.sym} 1000 1530 0 0 {name=l286 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 1470 0 0 {name=l259 sig_type=std_logic lab=ICS}
+C {devices/lab_pin.sym} 1000 1530 0 0 {name=l260 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1470 0 0 {name=l287 sig_type=std_logic lab=VA}
-C {devices/lab_pin.sym} 1200 1530 0 0 {name=l288 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1200 1470 0 0 {name=l261 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l262 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1470 0 0 {name=l289 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1400 1530 0 0 {name=l290 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1400 1470 0 0 {name=l263 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1400 1530 0 0 {name=l264 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=C8 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1470 0 0 {name=l291 sig_type=std_logic lab=ICAS}
-C {devices/lab_pin.sym} 1600 1530 0 0 {name=l292 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1600 1470 0 0 {name=l265 sig_type=std_logic lab=ICAS}
+C {devices/lab_pin.sym} 1600 1530 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 1500 0 0 {name=C9 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1470 0 0 {name=l293 sig_type=std_logic lab=ITF}
-C {devices/lab_pin.sym} 1800 1530 0 0 {name=l294 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 1470 0 0 {name=l267 sig_type=std_logic lab=ITF}
+C {devices/lab_pin.sym} 1800 1530 0 0 {name=l268 sig_type=std_logic lab=VSS}

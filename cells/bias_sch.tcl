@@ -9,16 +9,13 @@ set full_l 3.52e-6
 set balun_l 7.3e-6
 set ref_l 128e-6
 
-# Steering pairs and the control divider
-# The low pair takes 3/8 of the difference current over a wide span centred
-# near 0.53 V, the high pair 5/8 over a narrower span centred near 0.68 V, so
-# the tail current grows faster towards the top. The high pair must be close to
-# fully steered at 0.9 V at ss and 85 C, or the noise figure at maximum gain
-# passes 8 dB, so the gain still flattens over the last 0.1 V.
-set low_ref_l 115e-6
-set high_ref_l 175e-6
-set low_degeneration_l 30e-6
-set high_degeneration_l 12e-6
+# Steering pair, its degeneration and the control divider
+# Keep the degeneration small: at 85 C the off side needs about 0.2 V beyond
+# I*R to fall below 1% of the difference current, out of 0.26 V at the ends.
+set pair_w 40u
+set pair_l 0.5u
+set pair_ng 8
+set degeneration_l 6e-6
 set divider_top 1
 set divider_bottom 10
 
@@ -87,19 +84,15 @@ nmos MF8 1400 300 0.5u 16u 1 PS NC VSS VSS "pedestal, keeps the steered mirrors 
 nmos MF12 2300 300 0.5u 8u 1 PC NC VSS VSS "pedestal on the complement side"
 pmos MF11 2000 600 18u 2u 9 VDD PF ITF VDD "ITF, 4.5 times the floor cell, feeds the OTA floor tail"
 nmos MD1 1700 300 32u 4u 8 ND ND VSS VSS "difference diode, 32 uA, L 4 um for output resistance"
-nmos MD2A 2000 300 12u 4u 3 CSA ND VSS VSS "low pair tail, 3/8 of ND"
-nmos MD2B 2600 300 20u 4u 5 CSB ND VSS VSS "high pair tail, 5/8 of ND"
+nmos MD2 2000 300 32u 4u 8 CS ND VSS VSS "steering tail, Vds 0.29 V at VCTRL 0.6 V"
 
 # Control references
 pmos MF9 200 600 4u 2u 2 VDD PF VREF VDD "floor current, 4.2 uA"
 nmos MR1 500 600 8u 0.5u 2 VREF VREF RR1 VSS "L 0.5 um, Vgs 0.30 V falls with temperature"
 resistor rppd RR1 800 600 0.5e-6 $ref_l RR1 VSS "rising part 0.28 V, VREF 0.58 V at tt"
-pmos MF10 1100 600 4u 2u 2 VDD PF VLOW VDD "floor current, 4.2 uA"
-nmos MR2 1400 600 8u 0.5u 2 VLOW VLOW RR2 VSS "matches MR1"
-resistor rppd RR2 1700 600 0.5e-6 $low_ref_l RR2 VSS "VLOW 0.53 V at tt"
-pmos MF13 2300 600 4u 2u 2 VDD PF VHIGH VDD "floor current, 4.2 uA"
-nmos MR3 2600 600 8u 0.5u 2 VHIGH VHIGH RR3 VSS "matches MR1"
-resistor rppd RR3 2900 600 0.5e-6 $high_ref_l RR3 VSS "VHIGH 0.67 V at tt"
+pmos MF10 1100 600 4u 2u 2 VDD PF VMID VDD "floor current, 4.2 uA"
+nmos MR2 1400 600 8u 0.5u 2 VMID VMID RR2 VSS "matches MR1"
+resistor rppd RR2 1700 600 0.5e-6 $ref_l RR2 VSS "matches RR1"
 
 # Control divider, VA between VCTRL and VREF
 set nodes {VCTRL}
@@ -114,14 +107,10 @@ for {set i 1} {$i < [llength $nodes]} {incr i} {
 
 # Steering pair and tail output
 mim CVA 2300 1200 4.5e-6 VA VSS "30 fF, the control moves no faster than the OTA common mode follows"
-nmos MSA1 200 1200 10u 0.5u 2 PS VA SA1 VSS "L 0.5 um for a low Vt"
-nmos MSB1 500 1200 10u 0.5u 2 PC VLOW SB1 VSS "complement side, matches MSA1"
-resistor rppd RSA1 700 1200 1e-6 $low_degeneration_l SA1 CSA "7.8 kohm, widens the low span"
-resistor rppd RSB1 900 1200 1e-6 $low_degeneration_l SB1 CSA ""
-nmos MSA2 200 1800 30u 0.5u 6 PS VA SA2 VSS "three times MSA1, so the high span is narrower"
-nmos MSB2 500 1800 30u 0.5u 6 PC VHIGH SB2 VSS "complement side, matches MSA2"
-resistor rppd RSA2 700 1800 1e-6 $high_degeneration_l SA2 CSB "3.1 kohm, no narrower, or the tail slews the output common mode"
-resistor rppd RSB2 900 1800 1e-6 $high_degeneration_l SB2 CSB ""
+nmos MSA 200 1200 $pair_w $pair_l $pair_ng PS VA SA VSS "L 0.5 um for a low Vt, CS sits at 0.47 V"
+nmos MSB 500 1200 $pair_w $pair_l $pair_ng PC VMID SB VSS "complement side, matches MSA"
+resistor rppd RSA 700 1200 1e-6 $degeneration_l SA CS "1.56 kohm, 50 mV at full steer"
+resistor rppd RSB 900 1200 1e-6 $degeneration_l SB CS ""
 pmos MS1 1100 1200 15u 0.26u 3 VDD PS PS VDD "summing diode, small gate so the steered tail turns on as fast as the sinks turn off"
 pmos MS2 1400 1200 30u 0.26u 6 VDD PS ITAIL VDD "ITAIL, twice MS1"
 pmos MC1 1700 1200 15u 0.26u 3 VDD PC PC VDD "complement diode, matches MS1"

@@ -8,12 +8,12 @@ The gain is set by a single fully differential OTA in a static R-C feedback loop
  RFIN ─┤DC block├─ balun ══(C)══ OTA + Zf ══(C)══ combiner ─┤DC block├─ RFOUT
                   CG + CS    cross-coupled cascode    CD + mirror, follower + CS
                               ▲ TAIL, TAILF  ▲ ICAS (sinks at X)
- VCTRL ─ bias: divider, steering pairs, constant-gm cells ◄─ IBIAS
+ VCTRL ─ bias: divider, steering pair, constant-gm cells ◄─ IBIAS
 ```
 
 A common-gate plus common-source balun turns the input into a differential pair and sets the input match. The combiner sums the two OTA outputs into the 50 ohm output with two balanced paths: a common-drain device plus a PMOS mirror from one side, and a common-source device behind an NMOS follower from the other, so the OTA's output common mode does not reach RFOUT.
 
-The bias turns VCTRL into the OTA tail current between a floor and a full-scale current from two constant-gm cells, so k at both ends is a ratio of resistors and devices. Two degenerated pairs on one tap of the control divider steer the difference between them, 3/8 of it over a wide span centred near 0.53 V and 5/8 over a narrower one near 0.68 V, so the tail current grows faster towards the top and the gain in dB is closer to a straight line than one pair gives. The OTA tail has two parts: a floor part (ITF, L = 2 um) and a steered part (TAIL). The steering pairs' complementary current (ICAS) drives sinks at the cascode sources, so the cascodes and the PMOS loads carry their full-scale current at every setting. The X-node pole stays high at the floor, and a gain step leaves the output common mode almost still. The input common mode follows a replica of one input finger on the floor tail's diode voltage, which keeps the tail in saturation over the control range and gives both ends of the floor mirror the same V_DS.
+The bias turns VCTRL into the OTA tail current between a floor and a full-scale current from two constant-gm cells, so k at both ends is a ratio of resistors and devices. The OTA tail has two parts: a floor part (ITF, L = 2 um) and a steered part (TAIL). The steering pair's complementary current (ICAS) drives sinks at the cascode sources, so the cascodes and the PMOS loads carry their full-scale current at every setting. The X-node pole stays high at the floor, and a gain step leaves the output common mode almost still. The input common mode follows a replica of one input finger on the floor tail's diode voltage, which keeps the tail in saturation over the control range and gives both ends of the floor mirror the same V_DS.
 
 The OTA core is a hard macro: its transistors, replica branches and bias resistors are drawn in Magic by layout/ota_core.tcl, DRC clean and LVS matched, and every row below simulates its extracted netlist inside the VGA. The feedback network, balun, combiner and bias stay schematic.
 
@@ -23,7 +23,7 @@ The OTA core is a hard macro: its transistors, replica branches and bias resisto
 |---|---|---|
 | RFIN | RF input, 50 ohm, DC blocked | 1 to 2.5 GHz |
 | RFOUT | RF output, 50 ohm, DC blocked | 1 to 2.5 GHz |
-| VCTRL | gain control, 1.5 Mohm to an internal reference | 0.3 V (minimum gain) to 0.9 V (maximum gain); below 0.3 V the tail current stays near its floor, and above 0.9 V it rises by a few percent to its full-scale value |
+| VCTRL | gain control, 1.5 Mohm to an internal reference | 0.3 V (minimum gain) to 0.9 V (maximum gain); the steering pair is fully steered at both ends, so beyond them the tail current stays near its floor or its full-scale value |
 | IBIAS | reference current into the pin | 50 uA |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
