@@ -104,47 +104,47 @@ C {devices/lab_pin.sym} 2880 -600 2 0 {name=l56 sig_type=std_logic lab=KF}
 C {devices/lab_pin.sym} 2920 -570 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2920 -600 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {kick, 20 pA once running} 2950 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MH1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MH1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l59 sig_type=std_logic lab=NH1}
 C {devices/lab_pin.sym} 180 -300 2 0 {name=l60 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {one OTA input finger at full scale, 36 uA, gm/Id 13.5} 250 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MH2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four OTA input fingers at full scale, 144 uA, gm/Id 13.5; four for matching} 250 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MH2 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l63 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} 480 -300 2 0 {name=l64 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 520 -270 0 0 {name=l65 sig_type=std_logic lab=SH}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {four times the finger, K = 4} 550 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MHC1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MHC1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l67 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 780 -300 2 0 {name=l68 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l69 sig_type=std_logic lab=NH1}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {L 0.5 um puts Vt 0.15 V under MH1, leaves MH1 0.20 V Vds} 850 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=MHC2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=MHC2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -330 0 0 {name=l71 sig_type=std_logic lab=PH}
 C {devices/lab_pin.sym} 1080 -300 2 0 {name=l72 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 1120 -270 0 0 {name=l73 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {matches MHC1, MH2 Vds follows MH1} 1150 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RH w=0.5e-6 l=3.52e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RH w=2e-6 l=3.46e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1400 -330 0 0 {name=l75 sig_type=std_logic lab=SH}
 C {devices/lab_pin.sym} 1400 -270 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {sets the full-scale gm, 1.8 kohm} 1420 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MH3 l=2u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets the full-scale gm, 0.46 kohm} 1420 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MH3 l=2u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -330 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1680 -300 2 0 {name=l78 sig_type=std_logic lab=PH}
 C {devices/lab_pin.sym} 1720 -270 0 0 {name=l79 sig_type=std_logic lab=PH}
 C {devices/lab_pin.sym} 1720 -300 0 0 {name=l80 sig_type=std_logic lab=VDD}
-T {cell top, 36 uA} 1750 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MH4 l=2u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cell top, 144 uA} 1750 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=MH4 l=2u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -330 0 0 {name=l81 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1980 -300 2 0 {name=l82 sig_type=std_logic lab=PH}
 C {devices/lab_pin.sym} 2020 -270 0 0 {name=l83 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {cell top, 36 uA} 2050 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -300 0 0 {name=MHK l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cell top, 144 uA} 2050 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -300 0 0 {name=MHK l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -330 0 0 {name=l85 sig_type=std_logic lab=KH}
 C {devices/lab_pin.sym} 2280 -300 2 0 {name=l86 sig_type=std_logic lab=NH}
 C {devices/lab_pin.sym} 2320 -270 0 0 {name=l87 sig_type=std_logic lab=VSS}
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 220 270 0 0 {name=l143 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 300 2 0 {name=l144 sig_type=std_logic lab=PH}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l145 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l146 sig_type=std_logic lab=VDD}
-T {full-scale copy into ND, 36 uA} 250 240 0 0 0.2 0.2 {}
+T {full-scale copy into ND, 36 uA, a quarter of the cell} 250 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=MF5 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 270 0 0 {name=l147 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 300 2 0 {name=l148 sig_type=std_logic lab=PF}

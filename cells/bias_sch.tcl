@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] schematic.tcl]
 
 # Resistor lengths of the constant-gm cells and the references
 set floor_l 21.8e-6
-set full_l 3.52e-6
+set full_l 3.46e-6
 set balun_l 7.3e-6
 set ref_l 128e-6
 
@@ -60,10 +60,10 @@ constant_gm F -600 2e-6 $floor_l {
     finger_why "four OTA input fingers at the floor, 16.8 uA, gm/Id 22; four for matching"
     finger_vds 0.16 resistor_why "sets the floor gm, 2.8 kohm" top_ua 16.8
 }
-constant_gm H -300 0.5e-6 $full_l {
-    finger {4u 0.13u 1} replica {16u 0.13u 4} cascode {20u 0.5u 4} top {30u 2u 6}
-    finger_why "one OTA input finger at full scale, 36 uA, gm/Id 13.5"
-    finger_vds 0.20 resistor_why "sets the full-scale gm, 1.8 kohm" top_ua 36
+constant_gm H -300 2e-6 $full_l {
+    finger {16u 0.13u 4} replica {64u 0.13u 16} cascode {80u 0.5u 16} top {120u 2u 24}
+    finger_why "four OTA input fingers at full scale, 144 uA, gm/Id 13.5; four for matching"
+    finger_vds 0.20 resistor_why "sets the full-scale gm, 0.46 kohm" top_ua 144
 }
 constant_gm G 0 0.5e-6 $balun_l {
     finger {1u 0.13u 1} replica {4u 0.13u 4} cascode {10u 0.5u 2} top {20u 2u 4}
@@ -76,7 +76,7 @@ pmos MG5 3200 0 40u 2u 8 VDD PG ICG VDD "ICG 51 uA, twice the cell"
 pmos MG6 3500 0 40u 2u 8 VDD PG ICS VDD "ICS 51 uA, twice the cell"
 
 # Difference current
-pmos MH5 200 300 30u 2u 6 VDD PH ND VDD "full-scale copy into ND, 36 uA"
+pmos MH5 200 300 30u 2u 6 VDD PH ND VDD "full-scale copy into ND, 36 uA, a quarter of the cell"
 pmos MF5 500 300 4u 2u 2 VDD PF NC VDD "floor copy, 4.2 uA"
 nmos MF6 800 300 0.5u 2u 1 NC NC VSS VSS "floor copy diode, gm/Id 6 for matching"
 nmos MF7 1100 300 0.5u 2u 1 ND NC VSS VSS "takes floor out of ND"
