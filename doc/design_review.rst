@@ -66,19 +66,19 @@ First review
      - serious
      - Bounds on ratios, k(0.9)/k(0.3) >= 4.5; a second constant-gm cell at the floor density
      - Rows gain_range at ff_cold and gain_range_mismatch
-     - 13.9 dB or more at every corner and at least 13.5 dB over 20 mismatch samples at tt (met)
+     - 15.7 dB or more at every corner and 15.3 dB or more over 20 mismatch samples at tt, with both constant-gm cells at four fingers (met, CI run on commit f1ef786)
    * - 8
      - At ss_cold an NMOS steering pair stays off below about 0.7 V, so the gain change crowds into the top third of the control span
      - serious
      - VCTRL divided towards a bias reference (10/11 after the second review) ahead of a degenerated pair
      - Rows monotonic and gain_range at ss_cold
-     - Smallest step 0.021 dB at ss_cold and range 13.9 dB (met)
+     - Smallest step 0.027 dB at ff_cold and range 15.7 dB or more at every corner (met, CI run on commit f1ef786). The gain is 3.1 to 3.9 dB from a straight line in dB against the 1.5 dB stretch row, and two-pair laws that came closer cost noise or common-mode margin (design notes, Targets missed)
    * - 9
      - A follower at gm/Id 5 left the CS device in triode at ss_cold, and at -4 dBm the CS device cuts off near -6.5 dBm
      - serious
      - CD device at 1.6 mA, CS device at 7 mA with a PMOS top-up source
      - `signoff sim signoff/vga.toml sparam --corner ss_cold`; rows s22 and gain_max
-     - S22 -12.8 dB or better at every corner (met); the combiner is now a CD device plus a 3:1 PMOS mirror path balanced against the follower and CS path, with the CS device at 5.4 mA or more. Output compression near -5.2 dBm at tt (`make compression`), the stretch target -4 dBm is missed (design notes)
+     - S22 -12.8 dB or better at every corner (met); the combiner is now a CD device plus a 3:1 PMOS mirror path balanced against the follower and CS path, with the CS device at 5.4 mA or more. Output 1 dB compression -6.5 dBm at tt and -11.0 dBm at ss_cold from the model bench, fitted to a transistor power sweep (CI run on commit f1ef786); the stretch target -4 dBm is missed (design notes)
    * - 10
      - A 5 pF DC block gives S11 of -7.6 dB at 1 GHz when Rin is 85 ohm
      - minor
@@ -116,13 +116,13 @@ Second review
      - blocker
      - Balun devices near 18 mS (first pass), then the CG load raised to 320 ohm and the CS device to 2.5 mA with a cascode
      - Row nf at every corner
-     - NF 6.3 dB at tt and 7.5 dB at ss_hot (met)
+     - NF 6.44 dB at tt and 7.75 dB at ss_hot (met, CI run on commit f1ef786)
    * - 3
      - After a 3:1 divider the steering pair sees only +-100 mV, leaves 7.6% of the difference current at 85 C and loses 1.3 dB of range
      - serious
      - Divider of 10/11 towards a reference, giving about +-0.27 V at the pair, and 50 mV of degeneration
      - Bias testbench at every corner; rows gain_range and monotonic
-     - Range 13.9 dB or more at every corner (met)
+     - Range 15.7 dB or more at every corner (met, CI run on commit f1ef786)
 
 Review of the landed circuit
 ----------------------------
@@ -157,7 +157,7 @@ cases below are those measurements, with the run that now covers each.
      - minor (stretch)
      - None beyond the narrower cascodes; the stack has no room for degeneration
      - `make compression` at tt
-     - About -5.2 dBm (missed, design notes)
+     - -6.5 dBm at tt and -11.0 dBm at ss_cold from the model bench (missed, stretch, CI run on commit f1ef786); about -5.2 dBm from `make compression` at tt on the schematic core
    * - 4
      - Noise not balanced: M7 20%, M8 under 2% at ss_hot
      - serious

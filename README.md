@@ -17,6 +17,10 @@ The bias turns VCTRL into the OTA tail current between a floor and a full-scale 
 
 The OTA core is a hard macro: its transistors, replica branches and bias resistors are drawn in Magic by layout/ota_core.tcl, DRC clean and LVS matched, and every row below simulates its extracted netlist inside the VGA. The feedback network, balun, combiner and bias stay schematic.
 
+## Datasheet
+
+doc/datasheet.md is the datasheet: pins, operating range, every figure of the specification with its limit, typical and worst values, and plots of the gain against VCTRL, the S-parameters, the noise figure, compression and the layout. tools/datasheet.tcl generates it and its plots in doc/plots/ from a CI run (`make datasheet RUN_NAME=... RUN_DIR=...`), and .ci/run writes them afresh on every run. The committed copy comes from the CI run named in its first line.
+
 ## Ports
 
 | Pin | Use | Value |
@@ -29,42 +33,42 @@ The OTA core is a hard macro: its transistors, replica branches and bias resisto
 
 ## Results
 
-All figures come from `signoff run signoff/vga.toml` in `.ci/run` on a fresh clone of the commit that last changed a circuit, layout, testbench or limit (SIGNOFF OPEN, CI duration 244 s on 8 cores, commit 7f126ac). The OTA core in them is the extracted layout (Magic, wiring capacitance), and the feedback network, balun, combiner and bias are schematic. signoff's table marks these rows "on the schematic"; its notes name the balun, combiner, bias and network as simulated from their SPICE netlists, and the runs' netlists hold the extracted core. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples at tt. The schematic column is the worst from the CI run on commit 816de89, before the core was drawn: the schematic core with estimated wire loads and without the neutralization capacitors.
+All figures come from `signoff run signoff/vga.toml` in `.ci/run` on a fresh clone of the commit that last changed a circuit, layout, testbench or limit (SIGNOFF OPEN, CI duration 283 s on 8 cores, commit f1ef786). The OTA core in them is the extracted layout (Magic, wiring capacitance), and the feedback network, balun, combiner and bias are schematic. signoff's table marks these rows "on the schematic"; its notes name the balun, combiner, bias and network as simulated from their SPICE netlists, and the runs' netlists hold the extracted core. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples at tt. The schematic column is the worst from the CI run on commit 816de89, before the core was drawn: the schematic core with estimated wire loads and without the neutralization capacitors.
 
 | Row | Limit | Typical | Worst | Schematic | Status |
 |---|---|---|---|---|---|
 | Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 17.5 dB | 16.0 dB | 14.8 dB | met |
-| Maximum gain at 2 GHz | >= 12 dB | 19.9 dB | 16.6 dB | 18.4 dB | met |
+| Maximum gain at 2 GHz | >= 12 dB | 19.8 dB | 16.5 dB | 18.4 dB | met |
 | Gain control range at 2 GHz | >= 12 dB | 17.2 dB | 15.7 dB | 14.5 dB | met |
 | Smallest gain step of a 25-point control sweep | >= 0 dB | 0.035 dB | 0.027 dB | 0.020 dB | met |
-| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 44.3 deg | 51.3 deg | 59.4 deg | met |
-| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 2.75 dB | 4.41 dB | 2.66 dB | missed at ss_cold and ss_hot, listed |
+| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 44.0 deg | 51.1 deg | 59.4 deg | met |
+| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 2.76 dB | 4.44 dB | 2.66 dB | missed at ss_cold and ss_hot, listed |
 | S11, 1 to 2.5 GHz, both gain ends | <= -9 dB | -10.5 dB | -10.1 dB | -10.1 dB | met |
 | S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.2 dB | -12.9 dB | -12.8 dB | met |
-| Noise figure at 2 GHz, maximum gain | <= 8 dB | 6.43 dB | 7.74 dB | 7.33 dB | met |
-| Supply power at maximum gain (typical only) | <= 28 mW | 21.9 mW | | 21.9 mW | met |
+| Noise figure at 2 GHz, maximum gain | <= 8 dB | 6.44 dB | 7.75 dB | 7.33 dB | met |
+| Supply power at maximum gain (typical only) | <= 28 mW | 22.1 mW | | 21.9 mW | met |
 | Differential loop phase margin, five control voltages | >= 45 deg | 93 deg | 86 deg | 88 deg | met |
 | Common-mode loop phase margin, five control voltages | >= 45 deg | 61 deg | 54 deg | 61 deg | met |
-| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 39 ns | 58 ns | 52 ns | met |
+| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 92 ns | 97 ns | 52 ns | met |
 | Maximum gain, 20 mismatch samples | >= 12 dB | | 18.0 dB | 19.4 dB | met |
-| Gain control range, 20 mismatch samples | >= 12 dB | | 15.4 dB | 13.8 dB | met |
-| Model against transistors, gain at five control voltages | <= 0.5 dB | | | | not built |
-| Output 1 dB compression (stretch, model) | >= -4 dBm | | | | not built |
-| Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | | | | not built |
-| OTA core area (stretch) | reported | 39,162 um2 | | | measured |
+| Gain control range, 20 mismatch samples | >= 12 dB | | 15.3 dB | 13.8 dB | met |
+| Model against transistors, gain at five control voltages | <= 0.5 dB | 0.06 dB | 0.16 dB | | met |
+| Output 1 dB compression (stretch, model) | >= -4 dBm | -6.5 dBm | -11.0 dBm | | missed at tt, ss_hot and ss_cold |
+| Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | 3.54 dB | 3.91 dB | | missed at every corner |
+| OTA core area (stretch) | reported | 39,856 um2 | | | measured |
 
-The flatness row is unmet at the slow corners with the drawn core: the stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and the core's wiring adds about 58 fF at each OTA output, which moves that pole to near 1 GHz at ss_cold. doc/design_notes.md records the analysis and three attempts, and the row stands in signoff/pending. The output 1 dB compression point was near -5.2 dBm at tt from `make compression` (a transistor transient on the schematic core), against the -4 dBm stretch target.
+The flatness row is unmet at the slow corners with the drawn core: the stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and the core's wiring adds about 58 fF at each OTA output, which moves that pole to near 1 GHz at ss_cold. doc/design_notes.md records the analysis and three attempts, and the row stands in signoff/pending. The model's output 1 dB point, fitted at each corner to a transistor power sweep at maximum gain, is -6.5 dBm at tt and -11.0 dBm at ss_cold against the -4 dBm stretch target, and its gain lies 3.1 to 3.9 dB from a straight line in dB against the 1.5 dB stretch target. doc/design_notes.md gives both under Targets missed, with the three control laws that were tried.
 
 The project adds rows of its own in signoff/vga.toml:
 
 | Row | Limit | Typical | Worst | Schematic | Status |
 |---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz, minimum gain, OTA outputs AC-shorted | >= 1.2 | 1.55 | 1.35 | 1.40 | met |
+| Real part of k = Gm Zf at 2 GHz, minimum gain, OTA outputs AC-shorted | >= 1.2 | 1.55 | 1.34 | 1.40 | met |
 | Phase lag of the OTA's short-circuit Gm at 2 GHz, both ends | within 30 deg | 21.6 deg | 25.7 deg | 27.9 deg | met |
-| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | 0.074 V | 0.051 V | 0.051 V | met |
+| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | 0.060 V | 0.052 V | 0.051 V | met |
 | OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.665 to 0.668 V | 0.673 to 0.677 V | met |
 | Gain step, lowest 2 GHz output against the lower end's, both ways | >= -1 dB | -0.056 dB | -0.066 dB | -0.062 dB | met |
-| Gain step, settling within 0.5 dB, up and down | <= 100 ns | 39 and 76 ns | 90 ns | 85 ns | met |
+| Gain step, settling within 0.5 dB, up and down | <= 100 ns | 40 and 76 ns | 90 ns | 85 ns | met |
 | Gain step, OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.610 to 0.713 V | 0.628 to 0.714 V | met |
 | Gain step, output common-mode excursion from its final value | <= 0.06 V | 0.053 V | 0.059 V | 0.050 V | met |
 | Combiner common-mode gain against differential gain at 2 GHz | <= -20 dB | -31.0 dB | -30.7 dB | -30.7 dB | met |
@@ -87,11 +91,11 @@ signoff/ota_core.toml judges the drawn core on its own (from the same CI run):
 | Check | Figure |
 |---|---|
 | DRC, the PDK's KLayout deck | no violation |
-| LVS, Magic extraction against the schematic | 47 devices and 17 ports match |
-| Wiring capacitance extracted | 3129 fF in all |
-| Area, bounding box | 39,162 um2 (133.4 x 293.6 um) |
+| LVS, Magic extraction against the schematic | 50 devices and 17 ports match |
+| Wiring capacitance extracted | 3221 fF in all |
+| Area, bounding box | 39,856 um2 (134.3 x 296.8 um) |
 | Real part of k at 2 GHz, core with its network and bias, VCTRL 0.3 V (tt, worst) | 1.54, 1.46 at ss_hot (limit 1.2) |
-| Phase lag of the core's Gm at 2 GHz, both ends (tt, worst) | 22.7 deg, 24.8 deg at ss_hot (limit 30 deg) |
+| Phase lag of the core's Gm at 2 GHz, both ends (tt, worst) | 22.6 deg, 24.7 deg at ss_hot (limit 30 deg) |
 | Largest distance from N+ outside an NWell to a substrate tie, tools/layout_rules.py | 5.44 um (limit 20 um) |
 | Places beside wide Metal1 to TopMetal2 lines under the PDK's wide-line space | 0; smallest space 0.40 um on Metal2 to Metal5 (limit 0.24 um), 1.2 um where width and run pass 10 um (limit 0.6 um) |
 | Planted fault: one input-pair unit strapped to the wrong drain | caught by LVS |

@@ -98,7 +98,7 @@ The phase span of 105 to 117 deg and the headroom misses of the first landing we
 | Target | Best figure | Why |
 |---|---|---|
 | Output 1 dB compression of -4 dBm at 2 GHz, maximum gain (stretch) | About -5.2 dBm out: gain 19.80 dB at -25 dBm in against 20.82 dB AC, then 17.84 dB at -20 dBm (`make compression`, transient at tt, schematic) | The input pair runs at gm/Id 13 at full scale and steers fully near -20 dBm in. Degeneration or a higher overdrive would need 0.05 to 0.1 V more of the 1.08 V stack, which has 0.055 V to spare |
-| Gain flatness of 3 dB at maximum gain with the drawn OTA core | 4.41 dB at ss_cold and 3.90 dB at ss_hot against 2.66 dB worst on the schematic (CI run on commit 7f126ac, extracted core), and 3.18 dB at the crossing ff_wcs_cold (`make crossings`, extracted core) | The stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and Zf of 746 ohm with the output node's capacitance puts a pole near 1.05 GHz at ss_cold once the drawn core adds about 58 fF at each output. Sizing the X-node and output wiring for the cascode current (1.2 um) cost 0.17 dB of it at ss_cold. Three attempts: (1) layout, finger Metal2 only where the straps land, output tracks kept clear with shields against their cascode gates, the loads beside the cascodes, which took the first drawn core's 4.27 dB to 4.03 dB at ss_cold; (2) input coupling capacitors C3 and C4 cut from 2.2 to 0.38 pF to trim the low band, 3.87 dB and 0.8 dB less gain, not kept; (3) Zf's resistor 18% shorter with the floor and steered tail 33% and 20% higher, 2.89 dB with the gain range at 13.4 dB, not kept because the input pair's headroom fell to 0.020 V at ss_cold, where VCAS sits at VDD. The row needs more transconductance at the same headroom, or less output capacitance from the loads and the combiner's input devices |
+| Gain flatness of 3 dB at maximum gain with the drawn OTA core | 4.44 dB at ss_cold and 3.93 dB at ss_hot against 2.66 dB worst on the schematic (CI run on commit f1ef786, extracted core; 4.41 and 3.90 dB before the floor-current share, CI run on commit 7f126ac), and 3.18 dB at the crossing ff_wcs_cold (`make crossings`, extracted core) | The stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and Zf of 746 ohm with the output node's capacitance puts a pole near 1.05 GHz at ss_cold once the drawn core adds about 58 fF at each output. Sizing the X-node and output wiring for the cascode current (1.2 um) cost 0.17 dB of it at ss_cold. Three attempts: (1) layout, finger Metal2 only where the straps land, output tracks kept clear with shields against their cascode gates, the loads beside the cascodes, which took the first drawn core's 4.27 dB to 4.03 dB at ss_cold; (2) input coupling capacitors C3 and C4 cut from 2.2 to 0.38 pF to trim the low band, 3.87 dB and 0.8 dB less gain, not kept; (3) Zf's resistor 18% shorter with the floor and steered tail 33% and 20% higher, 2.89 dB with the gain range at 13.4 dB, not kept because the input pair's headroom fell to 0.020 V at ss_cold, where VCAS sits at VDD. The row needs more transconductance at the same headroom, or less output capacitance from the loads and the combiner's input devices |
 | Gain within 1.5 dB of a straight line in dB over the control range (stretch) | 3.54, 3.15, 3.48 and 3.91 dB at tt, ss_hot, ss_cold and ff_cold from the model, 3.63, 3.20, 3.52 and 4.04 dB on the transistors (`signoff sim signoff/vga.toml model` and `ctrl`, extracted core). The gain is flat below about 0.42 V and above 0.72 V | One tanh pair steers the tail linearly about its centre, while a gain straight in dB needs a tail current that grows about 1.5 times for each 0.1 V. Three laws were tried, each with two degenerated pairs on the divider tap: 3/8 of the difference current over a wide span near 0.53 V and 5/8 over a narrower span against a second reference (`signoff sim` ctrl at the four corners, noise at ss_hot, function at ss_cold, extracted core). (1) High pair centred near 0.82 V at 2.3 kohm: 0.60, 0.53, 1.14 and 1.18 dB, but the noise figure at maximum gain read 8.52 dB at ss_hot against 8 dB, because the tail reached only 81% of its full-scale current at 0.9 V (at 1.56 kohm the common mode also moved 0.063 V against 0.06 V in the step from 0.9 to 0.3 V at ss_cold). (2) Centred near 0.70 V at 2.3 kohm: 7.91 dB and 2.81 dB worst, with a common-mode swing of 0.061 V in that step. (3) Centred near 0.68 V at 3.1 kohm: every locked row met in the CI run on commit 58cb146, with 1.87 to 2.77 dB from the model, but the noise figure read 7.93 dB against 8 dB at ss_hot and the common-mode swing 0.056 V against 0.06 V at ss_cold, and the row was still missed. Not kept, because it spends the noise margin at maximum gain on a stretch row. A law straight in dB to 0.9 V leaves the tail short of full scale there, and its steep top slews the tail. The row needs noise margin at maximum gain at ss_hot and a faster common-mode path in the OTA |
 | Headroom at the crossing ff, 85 C, 1.08 V with bcs passives (ff_hot_low) | -0.012 V as built (M29 at VCTRL 0.3 V, `signoff sim crossings/vga.toml power --corner ff_hot_low`, extracted core). The best attempt reached 0.002 V on the schematic and missed ss_bcs_hot | The signal stack does not fit 1.08 V at that corner's currents. The analysis and three attempts are under "Headroom at the fast, hot, low-supply crossing" |
 
