@@ -76,7 +76,7 @@ The project adds rows of its own in signoff/vga.toml:
 | Noise-figure method on a matched 3 dB pad, against 1 + T/290 K | within 0.02 dB | 0.000 dB | 0.000 dB | 0.000 dB | met |
 | Tail reference after a 100 ns and a 20 us supply ramp, against the conducting operating point | <= 2% | 0.000% | 0.000% | 0.000% | met |
 
-The pad check reads 3.09 dB at 27 C and 3.49 dB at 85 C. Open items, each with its reason, are listed in signoff/pending; outside CI, the crossing ff, 85 C, 1.08 V misses the headroom row and ff, -40 C, 1.32 V with wcs passives the flatness row (doc/crossings.md). doc/design_review.rst traces each review finding to its run, and doc/design_notes.md keeps the design failures met and the targets missed.
+The pad check reads 3.09 dB at 27 C and 3.49 dB at 85 C. `signoff run signoff/ota_core.toml --release` ends SIGNOFF PASS, and `signoff run signoff/vga.toml --release` ends SIGNOFF FAIL on commit 5e312b2, because the flatness row is unmet and a release admits an unmet row only where the locked limits record it as out of reach, which they do not for this row. Its best figures and three attempts stand in doc/design_notes.md and signoff/pending. Open items, each with its reason, are listed in signoff/pending; outside CI, the crossing ff, 85 C, 1.08 V misses the headroom row and ff, -40 C, 1.32 V with wcs passives the flatness row (doc/crossings.md). doc/design_review.rst traces each review finding to its run, and doc/design_notes.md keeps the design failures met and the targets missed.
 
 ## OTA core layout
 
