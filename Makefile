@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists layout extracted layout-png sim test unit signoff crossings compression datasheet clean
+.PHONY: all schematics netlists layout extracted layout-png sim test unit signoff crossings unitcap compression datasheet clean
 
 all: schematics netlists layout extracted
 
@@ -45,7 +45,7 @@ build:
 # removed first and its absence is the failure.
 layout: build/layout/ota_core.gds
 
-build/layout/ota_core.gds: layout/ota_core.tcl layout/finish_gds.py | build
+build/layout/ota_core.gds: layout/ota_core.tcl layout/units.tcl layout/finish_gds.py | build
 	@mkdir -p build/layout $(XSCHEM_HOME)
 	rm -f build/layout/ota_core_magic.gds $@
 	HOME=$(XSCHEM_HOME) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl \
@@ -101,6 +101,29 @@ signoff: all
 # Crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: all
 	tclsh tools/crossings.tcl
+
+# One cascode unit drawn alone, extracted, and its gate and drain capacitance
+# at 2 GHz compared in five netlist forms; outside CI. ngspice exits 0 after
+# most deck errors, so the table's six rows are counted.
+unitcap: build/layout/unit_cascode.gds
+	signoff extract benches/unit/unit.toml unit_cascode
+	@mkdir -p build/unit
+	tclsh benches/unit/unit_forms.tcl build/extracted/unit_cascode.spice build/unit/unit_forms.spice
+	sed 's|$$PDK_ROOT/$$PDK|$(PDK_ROOT)/ihp-sg13g2|g; s|$$PDK_ROOT|$(PDK_ROOT)|g' \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > build/unit/.spiceinit
+	cd build/unit && ngspice -b ../../benches/unit/unit_cap.sp > unit_cap.log 2>&1
+	@if grep -i 'error' build/unit/unit_cap.log; then echo "unitcap: ngspice reported an error"; exit 1; fi
+	@test "$$(grep -c -E '^(a|b|c|d|ec|ed) +[0-9]' build/unit/unit_cap.log)" -eq 6 || \
+	  { echo "unitcap: the table of build/unit/unit_cap.log is not complete"; exit 1; }
+	@sed -n '/^unit_cap:/,$$p' build/unit/unit_cap.log | grep -v '^Note\|^Doing\|^Using\|^No. of\|^$$'
+
+build/layout/unit_cascode.gds: layout/unit_cascode.tcl layout/units.tcl | build
+	@mkdir -p build/layout $(XSCHEM_HOME)
+	rm -f $@
+	HOME=$(XSCHEM_HOME) magic -dnull -noconsole -rcfile $(MAGICRC) layout/unit_cascode.tcl \
+	  > build/layout/unit_cascode.log 2>&1 < /dev/null
+	@test -s $@ || \
+	  { grep -i -B2 -A2 error build/layout/unit_cascode.log; echo "unitcap: Magic wrote no GDS"; exit 1; }
 
 # Output compression at 2 GHz, maximum gain, typical corner, outside CI
 compression: all
