@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists layout extracted layout-png sim test unit signoff crossings compression datasheet clean
+.PHONY: all schematics netlists layout extracted layout-png sim test unit signoff crossings corners compression datasheet clean
 
 all: schematics netlists layout extracted
 
@@ -101,6 +101,11 @@ signoff: all
 # Crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: all
 	tclsh tools/crossings.tcl
+
+# Power and function testbenches over the whole operating range, outside CI;
+# writes doc/corners.md
+corners: all
+	tclsh tools/corners.tcl
 
 # Output compression at 2 GHz, maximum gain, typical corner, outside CI
 compression: all

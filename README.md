@@ -131,6 +131,8 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 
 `tclsh tools/p1db.tcl TABLE` reads such a power sweep (header `# pin_dbm pout_dbm`, rows in any order) and prints gain_db, ip1db_dbm and op1db_dbm. The small-signal gain is taken at the lowest input power, so you should start the sweep well below compression. The input 1 dB point is interpolated linearly in gain against input power at the first 1 dB fall, and the output point is ip1db_dbm + gain_db - 1. The tests read a hard limiter in 2 dB steps and a cubic in 1 dB steps within 0.04 dB of their exact points.
 
+`make corners` runs the power testbench at all 45 corners of process, supply and temperature with typical, bcs and wcs passives, and the function testbench at the 45 typical corners and at the passive twins of the five with the least margin, then writes doc/corners.md. It takes about 45 minutes with four runs at a time and is not part of CI.
+
 ## Files
 
 | Path | Contents |
