@@ -232,12 +232,12 @@ C {devices/lab_pin.sym} 3480 0 2 0 {name=l140 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 3520 30 0 0 {name=l141 sig_type=std_logic lab=ICS}
 C {devices/lab_pin.sym} 3520 0 0 0 {name=l142 sig_type=std_logic lab=VDD}
 T {ICS 51 uA, twice the cell} 3550 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MH5 l=2u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MH5 l=2u w=31.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l143 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 300 2 0 {name=l144 sig_type=std_logic lab=PH}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l145 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l146 sig_type=std_logic lab=VDD}
-T {full-scale copy into ND, 36 uA, a quarter of the cell} 250 240 0 0 0.2 0.2 {}
+T {full-scale copy into ND, 38 uA, 0.26 of the cell} 250 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 300 0 0 {name=MF5 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 270 0 0 {name=l147 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 300 2 0 {name=l148 sig_type=std_logic lab=PF}
@@ -268,12 +268,12 @@ C {devices/lab_pin.sym} 2280 300 2 0 {name=l164 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 2320 330 0 0 {name=l165 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 300 0 0 {name=l166 sig_type=std_logic lab=VSS}
 T {pedestal on the complement side} 2350 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MF11 l=2u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MF11 l=2u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l167 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1980 600 2 0 {name=l168 sig_type=std_logic lab=PF}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l169 sig_type=std_logic lab=ITF}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l170 sig_type=std_logic lab=VDD}
-T {ITF, 4.5 times the floor cell, feeds the OTA floor tail} 2050 540 0 0 0.2 0.2 {}
+T {ITF, 5 times the floor cell, feeds the OTA floor tail} 2050 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MD1 l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l171 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 1680 300 2 0 {name=l172 sig_type=std_logic lab=ND}

@@ -76,13 +76,13 @@ pmos MG5 3200 0 40u 2u 8 VDD PG ICG VDD "ICG 51 uA, twice the cell"
 pmos MG6 3500 0 40u 2u 8 VDD PG ICS VDD "ICS 51 uA, twice the cell"
 
 # Difference current
-pmos MH5 200 300 30u 2u 6 VDD PH ND VDD "full-scale copy into ND, 36 uA, a quarter of the cell"
+pmos MH5 200 300 31.5u 2u 6 VDD PH ND VDD "full-scale copy into ND, 38 uA, 0.26 of the cell"
 pmos MF5 500 300 4u 2u 2 VDD PF NC VDD "floor copy, 4.2 uA"
 nmos MF6 800 300 0.5u 2u 1 NC NC VSS VSS "floor copy diode, gm/Id 6 for matching"
 nmos MF7 1100 300 0.5u 2u 1 ND NC VSS VSS "takes floor out of ND"
 nmos MF8 1400 300 0.5u 16u 1 PS NC VSS VSS "pedestal, keeps the steered mirrors out of cut-off"
 nmos MF12 2300 300 0.5u 8u 1 PC NC VSS VSS "pedestal on the complement side"
-pmos MF11 2000 600 18u 2u 9 VDD PF ITF VDD "ITF, 4.5 times the floor cell, feeds the OTA floor tail"
+pmos MF11 2000 600 20u 2u 10 VDD PF ITF VDD "ITF, 5 times the floor cell, feeds the OTA floor tail"
 nmos MD1 1700 300 32u 4u 8 ND ND VSS VSS "difference diode, 32 uA, L 4 um for output resistance"
 nmos MD2 2000 300 32u 4u 8 CS ND VSS VSS "steering tail, Vds 0.29 V at VCTRL 0.6 V"
 

@@ -19,7 +19,7 @@ C {devices/iopin.sym} -360 -630 0 0 {name=p6 lab=VSS}
 T {Output stack} 0 -760 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=M3 l=0.13u w=60u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -480 0 0 {name=M9 l=0.13u w=90u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -480 0 0 {name=M1 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -480 0 0 {name=M1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -180 0 0 {name=M2 l=0.13u w=140u ng=140 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -640 540 -640 {}
 N 540 -640 1000 -640 {}
@@ -50,13 +50,14 @@ C {devices/lab_pin.sym} -20 -480 0 0 {name=l8 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 500 -480 0 0 {name=l9 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 740 -180 0 0 {name=l10 sig_type=std_logic lab=GCS}
 T {quiet top-up, 12 x M8, 1.2 mA,
-leaves 2.5 mA for M1} 120 -500 0 0 0.2 0.2 {}
+leaves 2.4 mA for M1} 120 -500 0 0 0.2 0.2 {}
 T {mirror output, 3 x M10, 2.7 mA,
-adds 3 x 6.8 mS from INP to the 20
+adds 3 x 6.8 mS from INP to the 17
 mS of M1} 640 -500 0 0 0.2 0.2 {}
 T {CD from INP and output
-termination, gm 20 mS at 2.5 mA,
-S22 -14.8 dB (sparam bench)} 1420 -500 0 0 0.2 0.2 {}
+termination, gm 17 mS at 2.4 mA,
+S22 -15.2 dB (sparam bench). 48 um
+keeps the OTAP load low} 1420 -500 0 0 0.2 0.2 {}
 T {CS from INN, gm 47 mS at 6.4 mA.
 At ss_cold 5.4 mA stays above 1.33
 x the 4.0 mA load peak at -4 dBm} 880 -200 0 0 0.2 0.2 {}
@@ -131,7 +132,7 @@ T {coupling to the mirror input, 1.5
 pF} 1990 -110 0 0 0.2 0.2 {}
 T {mirror input gate bias from M6} 2460 -40 0 0 0.2 0.2 {}
 T {Follower from INN} 3200 -760 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -480 0 0 {name=M4 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -480 0 0 {name=M4 l=0.13u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -180 0 0 {name=M5 l=0.13u w=80u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3520 -510 3520 -640 {}
 N 3300 -640 3520 -640 {}
@@ -171,9 +172,9 @@ N 4160 -170 4160 40 {}
 N 3520 40 3760 40 {}
 N 3760 40 4160 40 {}
 C {devices/lab_pin.sym} 4280 -260 2 0 {name=l30 sig_type=std_logic lab=GCS}
-T {follower, gm 28 mS at 3.6 mA,
-sized so the INN path lags as much
-as the INP path} 3620 -500 0 0 0.2 0.2 {}
+T {follower, gm 24 mS at 3.5 mA,
+56 um for the OTAN load, and the
+INN path lags as the INP path} 3620 -500 0 0 0.2 0.2 {}
 T {follower sink, 80 units of M6, 3.6
 mA, 0.10 V above V_dsat at ss_cold} 3620 -200 0 0 0.2 0.2 {}
 T {coupling to the CS gate, 7.3 pF} 4060 -440 0 0 0.2 0.2 {}

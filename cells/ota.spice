@@ -8,11 +8,12 @@ xcore INPC INNC OUTPC OUTNC XP XN CGP CGN CMSC VINCM VCAS TAIL TAILF ICAS ICM VD
 
 * wire loads between the drawn core's port edges and the network; the
 * X nodes and cascode gates run inside the core, whose extracted netlist
-* carries their wiring
-xwoutp OUTP VSS cparasitic C=10f
-xwoutn OUTN VSS cparasitic C=10f
-xwinp INPC VSS cparasitic C=10f
-xwinn INNC VSS cparasitic C=10f
+* carries their wiring. The network abuts the core's input and output
+* edges, so each of these runs is under 70 um of 2 um Metal5 (0.07 fF/um)
+xwoutp OUTP VSS cparasitic C=5f
+xwoutn OUTN VSS cparasitic C=5f
+xwinp INPC VSS cparasitic C=5f
+xwinn INNC VSS cparasitic C=5f
 xwcms CMSC VSS cparasitic C=5f
 .ends
 

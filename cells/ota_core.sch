@@ -61,8 +61,9 @@ PMOS reference at tt} 2470 -120 0 0 0.2 0.2 {}
 T {low density for small V_dsat
 in the PB mirrors} 2470 -795 0 0 0.2 0.2 {}
 T {Cascode gate replica} 2720 -965 0 0 0.4 0.4 {}
-T {4 uA into XT at tt,
-the fixed share} 2900 -665 0 0 0.2 0.2 {}
+T {8 uA into XT at tt, the fixed
+share; it sets the temperature
+slope of X - S with M43} 2900 -665 0 0 0.2 0.2 {}
 T {pull-up, no device to
 saturate near VDD} 3220 -750 0 0 0.2 0.2 {}
 T {one cascode finger} 3110 -430 0 0 0.2 0.2 {}
@@ -103,8 +104,8 @@ T {0.15 pF decoupling} 1860 415 0 0 0.2 0.2 {}
 T {halves the sensed common mode for the PMOS pair} 2730 560 0 0 0.2 0.2 {}
 T {floor-current share of XT,
 so X - S holds with the rppd corner} 3360 -965 0 0 0.2 0.2 {}
-T {1:5 on M42, 31 uA at tt} 3450 -630 0 0 0.2 0.2 {}
-T {copy of the floor tail, 20 um, 6.3 uA at tt} 3380 -500 0 0 0.2 0.2 {}
+T {1:4 on M42, 28 uA at tt} 3450 -630 0 0 0.2 0.2 {}
+T {copy of the floor tail, 20 um, 7.0 uA at tt} 3380 -500 0 0 0.2 0.2 {}
 N -680 -820 -180 -820 {}
 N -180 -820 180 -820 {}
 N -680 -40 -540 -40 {}
@@ -415,7 +416,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 280 600 0 0 {name=M30 l=0.26u w=256u ng=64 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 260 0 0 {name=M31 l=0.5u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 3080 -720 0 0 {name=R2 w=0.5e-6 l=15e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -480 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -720 0 0 {name=M33 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -720 0 0 {name=M33 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3080 -300 0 0 {name=R3 w=1e-6 l=51.5e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} 2000 260 0 0 {name=R4 w=1e-6 l=48.6e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} 2000 500 0 0 {name=R5 w=1e-6 l=22e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
@@ -501,7 +502,7 @@ C {devices/lab_pin.sym} 1740 940 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1760 360 0 0 {name=l71 sig_type=std_logic lab=VOCM}
 C {devices/lab_pin.sym} 2700 380 1 0 {name=l72 sig_type=std_logic lab=CMS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -720 0 0 {name=M42 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -720 0 0 {name=M43 l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -720 0 0 {name=M43 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3340 -560 0 0 {name=M41 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3300 -820 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 3420 -660 0 0 {name=l74 sig_type=std_logic lab=TQ}

@@ -20,7 +20,7 @@ T {matches R8} 280 -475 0 1 0.2 0.2 {}
 T {holds the outputs' DC balance,
 58.6 kohm at tt} -1070 -245 0 1 0.2 0.2 {}
 T {matches R9} 1070 -245 0 0 0.2 0.2 {}
-T {Zf resistor, 746 ohm at tt} -770 -355 0 1 0.2 0.2 {}
+T {Zf resistor, 672 ohm at tt, sets the output pole with the node} -770 -355 0 1 0.2 0.2 {}
 T {matches R1} 770 -355 0 0 0.2 0.2 {}
 T {C_f 2.0 pF at tt, 1/wC 40 ohm
 at 2 GHz, below 0.1 R} -730 -130 0 0 0.2 0.2 {}
@@ -37,8 +37,8 @@ T {matches R3} 530 245 0 1 0.2 0.2 {}
 T {1.36 pF at tt, well above
 the cascode Cgs} -250 590 0 1 0.2 0.2 {}
 T {matches C5} 250 590 0 0 0.2 0.2 {}
-T {neutralizes the input pair's C_gd
-and drain-strip fringe, 27 fF at tt} -320 395 0 1 0.2 0.2 {}
+T {neutralizes part of the input pair's
+C_gd, 12 fF; more costs flatness} -320 395 0 1 0.2 0.2 {}
 T {matches C12} 320 395 0 0 0.2 0.2 {}
 T {58.6 kohm at tt, corner near 2 MHz with C5} -180 868 0 1 0.2 0.2 {}
 T {matches R5} 180 868 0 0 0.2 0.2 {}
@@ -141,16 +141,16 @@ C {devices/iopin.sym} -2100 -240 0 0 {name=p_vincm lab=VINCM}
 C {devices/iopin.sym} -2100 -200 0 0 {name=p_vcas lab=VCAS}
 C {devices/iopin.sym} -2100 -160 0 0 {name=p_vss lab=VSS}
 C {devices/lab_pin.sym} 0 -620 1 0 {name=l1 sig_type=std_logic lab=CMS}
-C {sg13g2_pr/rppd.sym} -750 -330 0 0 {name=R1 w=2e-6 l=5.5e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} -750 -330 0 0 {name=R1 w=2e-6 l=4.95e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/cap_cmim.sym} -750 -190 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 750 -330 0 1 {name=R2 w=2e-6 l=5.5e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 750 -330 0 1 {name=R2 w=2e-6 l=4.95e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/cap_cmim.sym} 750 -190 0 1 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -980 80 2 0 {name=C3 model=cap_cmim w=38.5e-6 l=38.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 980 80 2 1 {name=C4 model=cap_cmim w=38.5e-6 l=38.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -150 600 0 1 {name=C5 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 150 600 0 0 {name=C6 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -300 420 0 0 {name=C12 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 300 420 0 1 {name=C13 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 420 0 0 {name=C12 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 420 0 1 {name=C13 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} -550 260 2 0 {name=R3 w=0.5e-6 l=1.8e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} 550 260 2 1 {name=R4 w=0.5e-6 l=1.8e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/rhigh.sym} -150 820 2 0 {name=R5 w=0.5e-6 l=18e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}

@@ -8,11 +8,13 @@ xota BALP BALN OTAP OTAN ITAIL ITF ICAS ICM VDD VSS INPN INNN CMSN INPC INNC CMS
 xcomb OTAP OTAN RFOUT ICMB VDD VSS combiner
 xbias IBIAS VCTRL ITAIL ITF ICAS ICM ICG ICS ICMB VDD VSS bias
 
-* estimated wire loads between blocks
-xwbalp BALP VSS cparasitic C=25f
-xwbaln BALN VSS cparasitic C=25f
-xwotap OTAP VSS cparasitic C=20f
-xwotan OTAN VSS cparasitic C=20f
+* estimated wire loads between blocks. The balun, the network and the
+* combiner abut the OTA core, so the balun outputs and the OTA outputs
+* run under 140 and 70 um of 2 um Metal5 (0.07 fF/um)
+xwbalp BALP VSS cparasitic C=10f
+xwbaln BALN VSS cparasitic C=10f
+xwotap OTAP VSS cparasitic C=5f
+xwotan OTAN VSS cparasitic C=5f
 xwitail ITAIL VSS cparasitic C=30f
 xwicas ICAS VSS cparasitic C=30f
 xwitf ITF VSS cparasitic C=30f

@@ -197,13 +197,13 @@ row follower [list [list mos $m31] [list mos $m30] [list mos $m30] [list mos $m3
     {{VDD 0.6} {PB 0.4} {VINCM 0.4} {VG 0.4} {VSS 0.6}}
 
 # PMOS references
-row reference_p [list [list mos {M17 p 4 0.5 24 PB VDD PB}] [list mos {M33 p 4 0.5 2 PB VDD XT}] \
+row reference_p [list [list mos {M17 p 4 0.5 24 PB VDD PB}] [list mos {M33 p 4 0.5 4 PB VDD XT}] \
         [list mos {M27 p 4 0.5 4 PB VDD VR}] [list mos {M28 p 4 0.26 4 VG VR VG}] \
         [list mos {M40 p 2 0.26 2 VSS VDD CZ}] [list mos {M18 p 1 0.5 2 PB VDD ICAS}]] \
     {{VDD 0.6} {PB 0.4} {XT 0.4} {VR 0.4} {VG 0.4} {CZ 0.4} {VSS 0.4} {ICAS 0.4}}
 
 # XT share mirror, input common-mode replica mirror, CM compensation
-row replica_p [list [list mos {M42 p 4 1 2 TQ VDD TQ}] [list mos {M43 p 4 1 10 TQ VDD XT}] \
+row replica_p [list [list mos {M42 p 4 1 2 TQ VDD TQ}] [list mos {M43 p 4 1 8 TQ VDD XT}] \
         [list mos {M21 p 16 1 4 TR VDD TR}] [list mos {M22 p 16 1 4 TR VDD VR}] \
         [list mos {M39 p 8 5 8 LOAD CZ CZ}]] \
     {{VDD 0.6} {TR 0.4} {VR 0.4} {CZ 0.4} {LOAD 0.4} {TQ 0.4} {XT 0.4}}
