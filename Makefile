@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists layout extracted layout-png sim test unit signoff crossings corners unitcap compression datasheet clean
+.PHONY: all schematics netlists layout extracted layout-png sim test unit signoff crossings corners unitcap representation compression datasheet clean
 
 all: schematics netlists layout extracted
 
@@ -101,6 +101,12 @@ signoff: all
 # Crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: all
 	tclsh tools/crossings.tcl
+
+# The sparam testbench at one corner with the core merged into drawn units,
+# as sign-off simulates it, and finger by finger as Magic extracts it
+CORNER_REP ?= ss_cold
+representation: all
+	tclsh tools/fingers_vs_units.tcl $(CORNER_REP)
 
 # Power and function testbenches over the whole operating range, outside CI;
 # writes doc/corners.md

@@ -5,7 +5,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set work build/corners
 set config $work/vga-corners.toml
+# Simulations at once: CORNERS_JOBS, four by default
 set parallel 4
+if {[info exists env(CORNERS_JOBS)]} {
+    set parallel $env(CORNERS_JOBS)
+}
 set started [clock seconds]
 
 set processes {tt ss ff sf fs}
@@ -82,8 +86,8 @@ foreach name $all_corners {
 close $handle
 
 # Run one signoff sim in the background. It is given -j 1 because it would
-# otherwise run the power testbench's two control points at once, and four
-# jobs must stay four simulations.
+# otherwise run the power testbench's two control points at once, and the
+# number of jobs must stay the number of simulations.
 proc start {bench name} {
     global config work running total count
     incr count
