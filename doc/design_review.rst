@@ -356,3 +356,60 @@ extracted: CI run on commit 7f126ac).
      - 0.628 to 0.714 V
      - 0.610 to 0.713 V
      - VOCM 8 mV lower to keep the overshoot inside the window
+
+Review of the bandwidth and headroom over the range
+---------------------------------------------------
+
+The review measured the drawn core at ss_cold, VCTRL 0.9 V, with the
+earlier merge of the extracted fingers. Each case below names the run that
+now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 18 18
+
+   * - No.
+     - Case measured
+     - Fix taken
+     - Covered by
+     - Status
+   * - 1
+     - S21 fell 8.0 dB from 1 to 2.5 GHz, 7.05 dB of it in the OTA stage, whose pole sat near 0.6 GHz (flatness 4.44 dB)
+     - Zf 10% shorter with more full-scale and floor current, lighter combiner input, abutted blocks, half the neutralization (design notes, Bandwidth at maximum gain)
+     - flatness at every CI corner; benches/tau.sp
+     - met, 2.50 dB worst at ss_cold
+   * - 2
+     - The OTA outputs carried 55 and 47 fF of combiner input and 30 fF of estimated wire loads
+     - Combiner M1 and M4 narrower, wire loads 10 fF a side with the blocks abutting
+     - benches/tau.sp (comb_cin_p_ff, comb_cin_n_ff)
+     - 53 and 35 fF at ss_cold; the 30 fF and 5% budget is missed and listed in the design notes
+   * - 3
+     - What-ifs on Zf, output capacitance and the balun load
+     - Zf lowered with the currents raised; the balun load left as it was
+     - flatness, nf and ota_headroom at every CI corner
+     - met
+   * - 4
+     - The merge dropped pre_layout=0 and joined all units of a device, 4.59, 4.44 and 3.28 dB on three readings
+     - One device a drawn unit with every instance parameter kept, settled on a drawn unit (`make unitcap`)
+     - `make representation`; the merge's tests
+     - 2.50 dB as simulated, 3.02 dB finger by finger at ss_cold
+   * - 5
+     - Flatness at VCTRL 0.3 and 0.6 V and the gain peak below the band
+     - None
+     - sparam at VCTRL 0.3 V
+     - 3.66 dB at 0.3 V, ss_cold; listed in the design notes
+   * - 6
+     - Headroom and the step's common mode missed at corners outside CI's four
+     - The corner sweep (`make corners`, doc/corners.md)
+     - signoff/pending (range_headroom, range_step_cm)
+     - open: the worst corners are not CI corners yet
+   * - 7
+     - Gain range in mismatch near its limit at ss_cold
+     - Mismatch rows at ss_cold
+     - gain_range_mismatch_slow, gain_max_mismatch_slow
+     - see README results
+   * - 8
+     - README, make sim and stale figures; duplicated reader and test harness; datasheet generator with its own parsers; surviving mutants
+     - README figures from the CI run named in it
+     - README; make unit
+     - partly done: the reader, harness, datasheet and mutant work is not merged in this change

@@ -33,50 +33,50 @@ doc/datasheet.md is the datasheet: pins, operating range, every figure of the sp
 
 ## Results
 
-All figures come from `signoff run signoff/vga.toml` in `.ci/run` on a fresh clone of the commit that last changed a circuit, layout, testbench or limit (SIGNOFF OPEN, CI duration 283 s on 8 cores, commit f1ef786). The OTA core in them is the extracted layout (Magic, wiring capacitance), and the feedback network, balun, combiner and bias are schematic. signoff's table marks these rows "on the schematic"; its notes name the balun, combiner, bias and network as simulated from their SPICE netlists, and the runs' netlists hold the extracted core. The typical column is the tt corner (1.2 V, 27 C). The worst column is the worst of tt, ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples at tt. The schematic column is the worst from the CI run on commit 816de89, before the core was drawn: the schematic core with estimated wire loads and without the neutralization capacitors.
+All figures come from `signoff run signoff/vga.toml` in `.ci/run` on a fresh clone of commit 156a014 (SIGNOFF PASS, CI duration 442 s on 8 cores). The OTA core in them is the extracted layout (Magic, wiring capacitance), merged into one device a drawn unit, and the feedback network, balun, combiner and bias are schematic. signoff's table marks these rows "on the schematic"; the runs' netlists hold the extracted core. The worst column is the worst of tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), or of the 20 mismatch samples. doc/datasheet.md, written by the same run, gives the least and greatest value of every row.
 
-| Row | Limit | Typical | Worst | Schematic | Status |
-|---|---|---|---|---|---|
-| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 17.5 dB | 16.0 dB | 14.8 dB | met |
-| Maximum gain at 2 GHz | >= 12 dB | 19.8 dB | 16.5 dB | 18.4 dB | met |
-| Gain control range at 2 GHz | >= 12 dB | 17.2 dB | 15.7 dB | 14.5 dB | met |
-| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.035 dB | 0.027 dB | 0.020 dB | met |
-| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 44.0 deg | 51.1 deg | 59.4 deg | met |
-| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 2.76 dB | 4.44 dB | 2.66 dB | missed at ss_cold and ss_hot, listed |
-| S11, 1 to 2.5 GHz, both gain ends | <= -9 dB | -10.5 dB | -10.1 dB | -10.1 dB | met |
-| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.2 dB | -12.9 dB | -12.8 dB | met |
-| Noise figure at 2 GHz, maximum gain | <= 8 dB | 6.44 dB | 7.75 dB | 7.33 dB | met |
-| Supply power at maximum gain (typical only) | <= 28 mW | 22.1 mW | | 21.9 mW | met |
-| Differential loop phase margin, five control voltages | >= 45 deg | 93 deg | 86 deg | 88 deg | met |
-| Common-mode loop phase margin, five control voltages | >= 45 deg | 61 deg | 54 deg | 61 deg | met |
-| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 92 ns | 97 ns | 52 ns | met |
-| Maximum gain, 20 mismatch samples | >= 12 dB | | 18.0 dB | 19.4 dB | met |
-| Gain control range, 20 mismatch samples | >= 12 dB | | 15.3 dB | 13.8 dB | met |
-| Model against transistors, gain at five control voltages | <= 0.5 dB | 0.06 dB | 0.16 dB | | met |
-| Output 1 dB compression (stretch, model) | >= -4 dBm | -6.5 dBm | -11.0 dBm | | missed at tt, ss_hot and ss_cold |
-| Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | 3.54 dB | 3.91 dB | | missed at every corner |
-| OTA core area (stretch) | reported | 39,856 um2 | | | measured |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 15.8 dB | ss_cold | met |
+| Maximum gain at 2 GHz | >= 12 dB | 18.2 dB | ss_hot | met |
+| Gain control range at 2 GHz | >= 12 dB | 15.4 dB | ss_cold | met |
+| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.018 dB | ff_cold | met |
+| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 57.1 deg | ff_cold | met |
+| Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 2.50 dB | ss_cold | met |
+| S11, 1 to 2.5 GHz, both gain ends | <= -9 dB | -10.2 dB | ff_cold | met |
+| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.5 dB | ss_hot | met |
+| Noise figure at 2 GHz, maximum gain | <= 8 dB | 7.46 dB | ss_hot | met |
+| Supply power at maximum gain (typical only) | <= 28 mW | 22.0 mW | tt | met |
+| Differential loop phase margin, five control voltages | >= 45 deg | 85.8 deg | ff_cold | met |
+| Common-mode loop phase margin, five control voltages | >= 45 deg | 54.9 deg | ss_cold | met |
+| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 97 ns | ss_hot | met |
+| Maximum gain, 20 mismatch samples at tt | >= 12 dB | 19.7 dB | sample 17 | met |
+| Gain control range, 20 mismatch samples at tt | >= 12 dB | 14.1 dB | sample 17 | met |
+| Model against transistors, gain at five control voltages | <= 0.5 dB | 0.24 dB | ff_cold | met |
+| Output 1 dB compression (stretch, model) | >= -4 dBm | -9.7 dBm | ss_cold | missed |
+| Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | 3.55 dB | ff_cold | missed |
+| OTA core area (stretch) | reported | 39,856 um2 | | measured |
 
-The flatness row is unmet at the slow corners with the drawn core: the stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and the core's wiring adds about 58 fF at each OTA output, which moves that pole to near 1 GHz at ss_cold. doc/design_notes.md records the analysis and three attempts, and the row stands in signoff/pending. The model's output 1 dB point, fitted at each corner to a transistor power sweep at maximum gain, is -6.5 dBm at tt and -11.0 dBm at ss_cold against the -4 dBm stretch target, and its gain lies 3.1 to 3.9 dB from a straight line in dB against the 1.5 dB stretch target. doc/design_notes.md gives both under Targets missed, with the three control laws that were tried.
+The project's own rows in signoff/vga.toml from the same run:
 
-The project adds rows of its own in signoff/vga.toml:
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Real part of k = Gm Zf at 2 GHz, minimum gain, OTA outputs AC-shorted | >= 1.2 | 1.37 | ss_cold | met |
+| Phase lag of the OTA's short-circuit Gm at 2 GHz, both ends | within 30 deg | 22.9 deg | ss_cold | met |
+| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | 0.051 V | ss_cold | met |
+| OTA output common mode at 1.08 V | 0.60 to 0.72 V | 0.664 to 0.668 V | | met |
+| Gain step, lowest 2 GHz output against the lower end's, both ways | >= -1 dB | -0.066 dB | ss_hot | met |
+| Gain step, settling within 0.5 dB, up and down | <= 100 ns | 90 ns | ss_hot | met |
+| Gain step, OTA output common mode at 1.08 V | 0.60 to 0.72 V | 0.612 to 0.709 V | | met |
+| Gain step, output common-mode excursion from its final value | <= 0.06 V | 0.055 V | ff_cold | met |
+| Combiner common-mode gain against differential gain at 2 GHz | <= -20 dB | -23.1 dB | ff_cold | met |
+| Gain control range, 20 mismatch samples at ss_cold | >= 12.5 dB | 12.7 dB | sample 17 | met |
+| Maximum gain, 20 mismatch samples at ss_cold | >= 12 dB | 17.0 dB | sample 2 | met |
+| Envelope, noise-figure and start-up method rows | see signoff/vga.toml | | | met |
 
-| Row | Limit | Typical | Worst | Schematic | Status |
-|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz, minimum gain, OTA outputs AC-shorted | >= 1.2 | 1.55 | 1.34 | 1.40 | met |
-| Phase lag of the OTA's short-circuit Gm at 2 GHz, both ends | within 30 deg | 21.6 deg | 25.7 deg | 27.9 deg | met |
-| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | 0.060 V | 0.052 V | 0.051 V | met |
-| OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.665 to 0.668 V | 0.673 to 0.677 V | met |
-| Gain step, lowest 2 GHz output against the lower end's, both ways | >= -1 dB | -0.056 dB | -0.066 dB | -0.062 dB | met |
-| Gain step, settling within 0.5 dB, up and down | <= 100 ns | 40 and 76 ns | 90 ns | 85 ns | met |
-| Gain step, OTA output common mode at 1.08 V | 0.60 to 0.72 V | | 0.610 to 0.713 V | 0.628 to 0.714 V | met |
-| Gain step, output common-mode excursion from its final value | <= 0.06 V | 0.053 V | 0.059 V | 0.050 V | met |
-| Combiner common-mode gain against differential gain at 2 GHz | <= -20 dB | -31.0 dB | -30.7 dB | -30.7 dB | met |
-| Envelope method on a synthetic 2 GHz step (ten rows) | see signoff/vga.toml | | | | met |
-| Noise-figure method on a matched 3 dB pad, against 1 + T/290 K | within 0.02 dB | 0.000 dB | 0.000 dB | 0.000 dB | met |
-| Tail reference after a 100 ns and a 20 us supply ramp, against the conducting operating point | <= 2% | 0.000% | 0.000% | 0.000% | met |
+Zf times the output node's capacitance at 2 GHz and full scale (benches/tau.sp, rows tau_outp and tau_outn, at most 170 ps) reads 134 and 125 ps at tt, 154 and 139 ps at ss_hot, 144 and 131 ps at ss_cold and 114 and 111 ps at ff_cold (OUTP and OUTN, `signoff sim signoff/vga.toml tau --corner CORNER` on commit 156a014, extracted core). The bench takes the node with the OTA inputs at AC ground and the Zf branch removed, so its capacitance (178 to 207 fF) leaves out the Miller share that the earlier estimate of about 330 fF included. The same bench reads the combiner's input capacitance at 53 fF on OTAP and 35 fF on OTAN at ss_cold, against a budget of 30 fF and 5% that is not met (doc/design_notes.md).
 
-The pad check reads 3.09 dB at 27 C and 3.49 dB at 85 C. `signoff run signoff/ota_core.toml --release` ends SIGNOFF PASS, and `signoff run signoff/vga.toml --release` ends SIGNOFF FAIL on commit 5e312b2, because the flatness row is unmet and a release admits an unmet row only where the locked limits record it as out of reach, which they do not for this row. Its best figures and three attempts stand in doc/design_notes.md and signoff/pending. Open items, each with its reason, are listed in signoff/pending; outside CI, the crossing ff, 85 C, 1.08 V misses the headroom row and ff, -40 C, 1.32 V with wcs passives the flatness row (doc/crossings.md). doc/design_review.rst traces each review finding to its run, and doc/design_notes.md keeps the design failures met and the targets missed.
+These rows are judged at CI's four corners only. The sweep over the whole operating range (`make corners`, doc/corners.md, on the design of commit 165f034) finds the headroom row under 0.05 V at every 85 C corner of tt, ff and fs, and the gain step's common-mode rows missed at several 1.08 V and hot corners. Those corners are not CI corners yet, and signoff/pending lists them (range_headroom, range_step_cm) with the crossings.
 
 ## OTA core layout
 
@@ -100,7 +100,7 @@ signoff/ota_core.toml judges the drawn core on its own (from the same CI run):
 | Places beside wide Metal1 to TopMetal2 lines under the PDK's wide-line space | 0; smallest space 0.40 um on Metal2 to Metal5 (limit 0.24 um), 1.2 um where width and run pass 10 um (limit 0.6 um) |
 | Planted fault: one input-pair unit strapped to the wrong drain | caught by LVS |
 
-The VGA configuration simulates Magic's netlist of the core, as matched by `signoff extract`, with its parallel fingers merged into one device each by tools/merge_fingers.tcl; finger by finger the transient testbenches ran four times longer. Drawing the core moved the rows as the two results tables show. At the OTA outputs the wiring adds about 58 fF, so the maximum gain fell by 1.8 dB and the flatness at the slow corners rose past its limit. At the X nodes it adds about 95 fF, and the drain-strip fringe to the input gates added Gm lag at the floor. The cross-coupled 27 fF capacitors in the feedback network neutralize that, which also widened the range and narrowed the phase spread. The output common mode sits 8 mV lower so that the gain step keeps inside its window. doc/design_review.rst compares the rows and lists the layout's findings.
+The VGA configuration simulates Magic's netlist of the core, as matched by `signoff extract`, with its fingers merged by tools/merge_fingers.tcl into one device a drawn unit, which is how the kit's model describes a multi-finger device (doc/design_notes.md, Extracted netlist). At the X nodes the wiring adds about 95 fF, and the drain-strip fringe to the input gates adds Gm lag at the floor; the cross-coupled 12 fF capacitors in the feedback network take part of it out. doc/design_review.rst lists the layout's findings.
 
 ## Model
 
@@ -123,15 +123,17 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 
 ## Use
 
-`make sim` netlists the cells and runs the main job at the typical corner: the gain steps of the function testbench (VCTRL 0.3 to 0.9 V and back) and the S-parameter testbench at both control ends. It takes about 3 minutes and ends with the 2 GHz gain at both ends from each testbench. The transient gain is lower than the AC gain, by about 0.3 dB at 0.9 V and 0.7 dB at 0.3 V, because the -30 dBm tone already compresses the OTA input pair a little, most at the floor, where the loop gain is lowest and the gain follows k - 1. A transient at VCTRL 0.3 V gave 5.40, 5.35, 5.20 and 4.73 dB at -45, -40, -35 and -30 dBm in, against 5.43 dB from AC (schematic, tt).
+`make sim` builds everything that `make all` builds (netlists, the core's layout and its merged extraction) and runs the gain steps of the function testbench (VCTRL 0.3 to 0.9 V and back) and the S-parameter testbench at both control ends, at the typical corner. It takes about 4 minutes. Besides the testbenches' own lines, signoff sim prints a verdict for each row at tt, and it judges the rows that CI holds at 1.08 V only (step_cm_high, ota_output_cm) there as well, so a miss of those at tt is printed and make reports the ignored error. The target ends with the 2 GHz gain at both ends from each testbench. The transient gain is lower than the AC gain because the -30 dBm tone already compresses the OTA input pair a little, most at the floor, where the loop gain is lowest and the gain follows k - 1.
 
-`make layout` draws the OTA core and `make layout-png` redraws doc/ota_core_layout.png from it. `make test` builds everything from source (schematics, netlists, the layout and its merged extraction), runs the unit tests of the measurement code, then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which installs what the flow uses and calls `make test`.
+`make layout` draws the OTA core and `make layout-png` redraws doc/ota_core_layout.png from it. `make unit` runs the tests of the measurement code alone. `make test` builds everything from source (schematics, netlists, the layout and its merged extraction), runs the unit tests of the measurement code, then runs `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which installs what the flow uses and calls `make test`.
 
 `make crossings` runs the short testbenches at the crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, passives against transistors) through crossings/vga.toml and writes doc/crossings.md. `make compression` prints output power against input power at 2 GHz and maximum gain at the typical corner. Neither runs in CI.
 
 `tclsh tools/p1db.tcl TABLE` reads such a power sweep (header `# pin_dbm pout_dbm`, rows in any order) and prints gain_db, ip1db_dbm and op1db_dbm. The small-signal gain is taken at the lowest input power, so you should start the sweep well below compression. The input 1 dB point is interpolated linearly in gain against input power at the first 1 dB fall, and the output point is ip1db_dbm + gain_db - 1. The tests read a hard limiter in 2 dB steps and a cubic in 1 dB steps within 0.04 dB of their exact points.
 
-`make corners` runs the power testbench at all 45 corners of process, supply and temperature with typical, bcs and wcs passives, and the function testbench at the 45 typical corners and at the passive twins of the five with the least margin, then writes doc/corners.md. It takes about 45 minutes with four runs at a time and is not part of CI.
+`make corners` runs the power testbench at all 45 corners of process, supply and temperature with typical, bcs and wcs passives, and the function testbench at the 45 typical corners and at the passive twins of the five with the least margin, then writes doc/corners.md. It takes about 45 minutes with four runs at a time (CORNERS_JOBS sets the number) and is not part of CI.
+
+`make representation` runs the S-parameter testbench at ss_cold (CORNER_REP sets another) with the core merged into one device a drawn unit, as sign-off simulates it, and finger by finger as Magic extracts it, and prints both. `make unitcap` draws one cascode unit alone, extracts it and prints its gate and drain capacitance at 2 GHz in five netlist forms. doc/design_notes.md explains the choice between them.
 
 ## Files
 
@@ -143,7 +145,10 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 | layout/ota_core.tcl | the OTA core's layout script for Magic |
 | layout/finish_gds.py, layout/render_png.py | the resistor layers that Magic leaves out, and the layout picture |
 | tools/layout_rules.py | the project's measure of LU.b and of the space beside wide metal on a GDS |
-| tools/merge_fingers.tcl | merges the parallel fingers of the extracted core |
+| tools/merge_fingers.tcl | merges the extracted core's fingers into one device a drawn unit |
+| tools/fingers_vs_units.tcl | `make representation`: the sparam testbench with both forms of the extracted core |
+| tools/corners.tcl | `make corners`: the sweep over the whole operating range behind doc/corners.md |
+| layout/units.tcl, layout/unit_cascode.tcl, benches/unit/ | the device-unit procedures of the core's layout, and one cascode unit drawn alone for `make unitcap` |
 | tools/ota_replicas.tcl | writes replicas of the OTA devices for the headroom testbench |
 | tools/ctrl_gain.tcl | the control-to-gain measurement: range, smallest step, phase span, slope and deviation from a straight line in dB |
 | model/vga.va, benches/model.tcl, benches/model/, tools/model_fit.tcl | the Verilog-A model, its testbench with the transistor and model decks, and the parameter fit |

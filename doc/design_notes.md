@@ -65,7 +65,7 @@ Each entry is a design failure met while building the amplifier, with its cause 
 | Metal2 minimum area (M2.d) at the 0.5 um rhigh's terminals and at single 0.13 um fingers' gate bars | The generated pads are 0.13 um2 | Metal2 patches widen them |
 | Gm at the floor lagged 30.1 deg at tt and 33.2 deg at ss_cold with the first drawn core (`signoff sim signoff/vga.toml ota_k`, extracted) | Channel tracks and spines put XP beside INP (9.4 fF) and beside its own cascode gate (11.3 fF), and the input pair's C_gd with its drain-strip fringe fed the X node at the floor current | Shields between an input, X node or output and the gate it feeds back to, spines 2 um or more apart, finger Metal2 only where the straps land, and 27 fF cross-coupled capacitors (C12, C13) from each input to the opposite X node |
 | The headroom row read 0.031 V at ss_cold once the single-finger replicas (M9, M23, M29, M32) were drawn as two half fingers (`signoff sim signoff/vga.toml power`) | The replicas copy one finger of the input pair, cascode or mirror, and a narrower finger has another threshold | They are drawn as single fingers of the schematic's width, 0.051 V again |
-| The function testbench ran over 8 minutes at tt against 2 minutes for the schematic | Magic extracts the core finger by finger, about 700 devices | tools/merge_fingers.tcl merges parallel fingers into one device each (43), which the VGA configuration simulates; 2 min 39 s at tt |
+| The function testbench ran over 8 minutes at tt against 2 minutes for the schematic | Magic extracts the core finger by finger, about 700 devices | tools/merge_fingers.tcl merges the fingers into one device a drawn unit (78 devices from 702 fingers as the merge prints it), which the VGA configuration simulates |
 | The gain step's highest output common mode read 0.7209 V at ss_hot against 0.72 V with the drawn core (CI run) | The extracted core and the neutralization capacitors raised the step's common-mode overshoot by about 7 mV | The VOCM divider's lower leg R5 from 22.4 to 22.0 um (VOCM 0.312 VDD), 8 mV lower output common mode: 0.713 V at ss_hot (`signoff sim signoff/vga.toml function`, extracted) |
 | The headroom testbench could not read the core's devices | The extracted devices carry new names | Replicas of the OTA devices at the core's node voltages (tools/ota_replicas.tcl) give V_DS and V_dsat |
 
@@ -93,12 +93,43 @@ Each entry is a design failure met while building the amplifier, with its cause 
 
 The phase span of 105 to 117 deg and the headroom misses of the first landing were worked on with narrower loads, ideal output capacitance and narrower cascodes before their cause was found (the cascode current falling with the tail). None of those was kept. The constant-current cascode and the tracking input common mode close both rows (phase span 57.7 deg worst, smallest OTA margin 0.055 V, `signoff sim signoff/vga.toml ctrl` and `power`, schematic).
 
+## Extracted netlist: one device a drawn unit
+
+Magic writes every finger of the core as a device of its own (ng=1, pre_layout=0). The kit's sg13_lv model describes a drawn multi-finger device as one instance with ng fingers, and its outer fringe (cfrw = 2e-16 F / ng for the NMOS, rfmode 0) belongs to the two outer edges of the finger array: PSP gives each finger CFR = CFRW x W/NF on each side, so one device of ng fingers carries one finger's width of outer fringe once a side, while ng separate fingers carry it ng times. `make unitcap` draws one five-finger cascode unit (4 um fingers, L = 0.13 um) with the core's own procedure (layout/units.tcl), extracts it and reads its capacitances at 2 GHz (tt, V_GS 0.55 V, V_DS 0.35 V):
+
+| Form | Cgg | Cgd | Cdd |
+|---|---|---|---|
+| Schematic, ng=5, pre_layout=1 | 25.41 fF | 11.83 fF | 13.86 fF |
+| ng=5, pre_layout=0 | 17.83 fF | 8.36 fF | 11.26 fF |
+| Extraction as written, five ng=1 devices with wiring | 29.56 fF | 12.33 fF | 22.02 fF |
+| Extraction merged to ng=5 with wiring | 23.17 fF | 9.05 fF | 18.78 fF |
+| Five ng=1 devices, no wiring | 24.22 fF | 11.64 fF | 14.49 fF |
+| ng=5 merged, no wiring | 17.83 fF | 8.36 fF | 11.26 fF |
+
+Every difference follows from the model's parameters. The fingers against the merged unit differ by exactly the cfrw term (6.38 fF of Cgg, 3.19 fF of each of Cgd and Cdd; the remaining 0.09 and 0.05 fF is gm times the gate resistance). pre_layout=1 lengthens lov from 20.42 to 29.42 nm (5.18 fF of Cgg) and dlq moves the CV length from 37.4 to 57.4 nm (2.39 fF of Cgg). The junction terms are the same in every form, because Magic's summed areas (4.4 um2 and 26.2 um a net) equal the kit's own odd-ng values. The wiring adds 5.3 fF of Cgg and 7.5 fF of Cdd.
+
+The netlist that sign-off simulates therefore holds one device per drawn unit: tools/merge_fingers.tcl counts the units of a set of fingers from their outer terminals (Magic gives an outer terminal the whole z1 diffusion and a shared one half of z2), writes one device of ng fingers per unit and keeps pre_layout=0 and every other instance parameter. The earlier merge joined all units of a device into one and dropped pre_layout=0. At ss_cold, VCTRL 0.9 V, before the bandwidth work below, flatness read 4.44 dB with the earlier merge (CI run on commit f1ef786) and 3.50 dB with one device a unit (`signoff sim signoff/vga.toml sparam --corner ss_cold`, extracted core). `make representation` prints both forms of the present design side by side: 2.50 dB with one device a unit against 3.02 dB finger by finger at ss_cold (18.84 against 17.87 dB of gain).
+
+## Bandwidth at maximum gain
+
+The stage's pole at full scale is (1 + gm R_b)/(C_out (Zf + R_b)), so it rises with less output capacitance, a shorter Zf or more transconductance. The benches/tau.sp testbench prints C_out and tau = Zf C_out at each OTA output at 2 GHz, with the inputs held at AC ground and the Zf branch taken out.
+
+| Attempt | Change | Flatness at ss_cold | Result |
+|---|---|---|---|
+| 1 | Wire loads at the OTA outputs from 30 to 10 fF and at the core inputs from 10 to 5 fF with the network and combiner abutting the core; combiner M1, M4 and M11 at 0.7 of their width | 2.84 dB | Not kept: the narrower mirror input M11 unbalanced the combiner's paths and comb_cm read -19.6 dB. With M11 kept, 2.87 dB |
+| 2 | Attempt 1 with M11 kept, Zf 10% shorter, full-scale current 20% and floor current 11% higher, balun output wire loads from 45 to 30 fF, C12 and C13 halved | 2.36 dB, 2.12 dB at ss_hot, NF 7.22 dB at ss_hot | Not kept: the cascodes fell to 0.045 V above V_dsat at ss_hot and the input pair to 0.042 V at ss_cold, where VCAS sits at VDD and X follows the cascode's V_GS |
+| 3 | Attempt 2 with the full-scale current 5% higher, M43 at 1:4 and M33 at 16 um, which halves the temperature slope of X - S | 2.50 dB; headroom 0.051 V at ss_cold and 0.052 V at ss_hot | Kept |
+
+All figures are from `signoff sim signoff/vga.toml sparam` and `power` at the corner named, extracted core. tau reads 144 and 131 ps at ss_cold (OUTP and OUTN, 196 and 178 fF, Zf 734 ohm).
+
 ## Targets missed
 
 | Target | Best figure | Why |
 |---|---|---|
 | Output 1 dB compression of -4 dBm at 2 GHz, maximum gain (stretch) | About -5.2 dBm out: gain 19.80 dB at -25 dBm in against 20.82 dB AC, then 17.84 dB at -20 dBm (`make compression`, transient at tt, schematic) | The input pair runs at gm/Id 13 at full scale and steers fully near -20 dBm in. Degeneration or a higher overdrive would need 0.05 to 0.1 V more of the 1.08 V stack, which has 0.055 V to spare |
-| Gain flatness of 3 dB at maximum gain with the drawn OTA core | 4.44 dB at ss_cold and 3.93 dB at ss_hot against 2.66 dB worst on the schematic (CI run on commit f1ef786, extracted core; 4.41 and 3.90 dB before the floor-current share, CI run on commit 7f126ac), and 3.18 dB at the crossing ff_wcs_cold (`make crossings`, extracted core) | The stage's gain follows (1 - Gm Zf)/(1 + jw C_out Zf), and Zf of 746 ohm with the output node's capacitance puts a pole near 1.05 GHz at ss_cold once the drawn core adds about 58 fF at each output. Sizing the X-node and output wiring for the cascode current (1.2 um) cost 0.17 dB of it at ss_cold. Three attempts: (1) layout, finger Metal2 only where the straps land, output tracks kept clear with shields against their cascode gates, the loads beside the cascodes, which took the first drawn core's 4.27 dB to 4.03 dB at ss_cold; (2) input coupling capacitors C3 and C4 cut from 2.2 to 0.38 pF to trim the low band, 3.87 dB and 0.8 dB less gain, not kept; (3) Zf's resistor 18% shorter with the floor and steered tail 33% and 20% higher, 2.89 dB with the gain range at 13.4 dB, not kept because the input pair's headroom fell to 0.020 V at ss_cold, where VCAS sits at VDD. The row needs more transconductance at the same headroom, or less output capacitance from the loads and the combiner's input devices |
+| Flatness of 2.5 dB at maximum gain at every corner (design target beside the 3 dB limit, which is met) | 2.504 dB at ss_cold (`signoff sim signoff/vga.toml sparam --corner ss_cold`, extracted core) | Three attempts under Bandwidth at maximum gain. More full-scale current costs the headroom of the input pair at ss_cold |
+| Combiner input capacitance of at most 30 fF on each OTA output, the sides within 5% | 53 fF on OTAP and 35 fF on OTAN at ss_cold (`signoff sim signoff/vga.toml tau --corner ss_cold`) | The OTAP side carries the CD device and the mirror input M11; a narrower M11 unbalanced the paths (attempt 1 above). Not worked on further |
+| Flatness of 3 dB at VCTRL 0.3 V (design target) | 3.66 dB at ss_cold (`make representation`) | Not worked on |
 | Gain within 1.5 dB of a straight line in dB over the control range (stretch) | 3.54, 3.15, 3.48 and 3.91 dB at tt, ss_hot, ss_cold and ff_cold from the model, 3.63, 3.20, 3.52 and 4.04 dB on the transistors (`signoff sim signoff/vga.toml model` and `ctrl`, extracted core). The gain is flat below about 0.42 V and above 0.72 V | One tanh pair steers the tail linearly about its centre, while a gain straight in dB needs a tail current that grows about 1.5 times for each 0.1 V. Three laws were tried, each with two degenerated pairs on the divider tap: 3/8 of the difference current over a wide span near 0.53 V and 5/8 over a narrower span against a second reference (`signoff sim` ctrl at the four corners, noise at ss_hot, function at ss_cold, extracted core). (1) High pair centred near 0.82 V at 2.3 kohm: 0.60, 0.53, 1.14 and 1.18 dB, but the noise figure at maximum gain read 8.52 dB at ss_hot against 8 dB, because the tail reached only 81% of its full-scale current at 0.9 V (at 1.56 kohm the common mode also moved 0.063 V against 0.06 V in the step from 0.9 to 0.3 V at ss_cold). (2) Centred near 0.70 V at 2.3 kohm: 7.91 dB and 2.81 dB worst, with a common-mode swing of 0.061 V in that step. (3) Centred near 0.68 V at 3.1 kohm: every locked row met in the CI run on commit 58cb146, with 1.87 to 2.77 dB from the model, but the noise figure read 7.93 dB against 8 dB at ss_hot and the common-mode swing 0.056 V against 0.06 V at ss_cold, and the row was still missed. Not kept, because it spends the noise margin at maximum gain on a stretch row. A law straight in dB to 0.9 V leaves the tail short of full scale there, and its steep top slews the tail. The row needs noise margin at maximum gain at ss_hot and a faster common-mode path in the OTA |
 | Headroom at the crossing ff, 85 C, 1.08 V with bcs passives (ff_hot_low) | -0.012 V as built (M29 at VCTRL 0.3 V, `signoff sim crossings/vga.toml power --corner ff_hot_low`, extracted core). The best attempt reached 0.002 V on the schematic and missed ss_bcs_hot | The signal stack does not fit 1.08 V at that corner's currents. The analysis and three attempts are under "Headroom at the fast, hot, low-supply crossing" |
 
