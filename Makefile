@@ -87,10 +87,10 @@ model: all
 	cp build/signoff/vga.model.$(CORNER)/spec/model/$(CORNER)/vga.osdi build/model/vga.osdi
 	@echo "model: build/model/vga.osdi and build/model/vga_$(CORNER).spice"
 
+# Unit tests of the measurement code; the last line adds up every suite
+UNIT_SUITES := tests/run_tests.tcl tests/p1db_tests.tcl tests/merge_tests.tcl tests/layout_rules_test.py
 unit:
-	tclsh tests/run_tests.tcl
-	tclsh tests/p1db_tests.tcl
-	$(PYTHON_EXE) tests/layout_rules_test.py
+	PYTHON_EXE=$(PYTHON_EXE) tclsh tests/harness.tcl $(UNIT_SUITES)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
@@ -135,7 +135,7 @@ compression: all
 RUN_DIR ?= build/signoff
 RUN_NAME ?= the sign-off run in $(RUN_DIR)
 datasheet:
-	tclsh tools/datasheet.tcl --run "$(RUN_NAME)" $(RUN_DIR)
+	PYTHON_EXE=$(PYTHON_EXE) tclsh tools/datasheet.tcl --run "$(RUN_NAME)" $(RUN_DIR)
 
 test: all unit signoff
 

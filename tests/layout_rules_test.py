@@ -15,6 +15,7 @@ MISS_FILE = os.path.join(ROOT, "tests", "known_misses.txt")
 LAYERS = {
     "Activ": (1, 0), "nSD.block": (7, 21), "Metal1": (8, 0), "Metal2": (10, 0),
     "pSD": (14, 0), "IND": (27, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "PWell.block": (46, 21), "Metal4": (50, 0), "DIGISUB": (60, 0),
     "Metal5": (67, 0), "TopMetal2": (134, 0), "unused": (63, 0),
 }
 
@@ -168,6 +169,22 @@ def check_latchup():
                    TIE + [("Activ", (2, 0, 6, 1)), ("Activ", (2, 2, 13.6, 17.8)),
                           ("nSD.block", (1.5, 1.5, 14.5, 18.5))],
                    {"lub_max_um": 5.0})
+    expect_figures("lub_pwell_block_not_counted",
+                   TIE + [("Activ", (2, 0, 6, 1)), ("Activ", (2, 2, 13.6, 17.8)),
+                          ("PWell.block", (1.5, 1.5, 14.5, 18.5))],
+                   {"lub_max_um": 5.0})
+
+    # The PDK deck cuts PWell along the DIGISUB edge with a 1 nm gap, so an
+    # N+ sliver drawn in that gap, 29 um from the tie, is no N+ in PWell
+    expect_figures("lub_digisub_gap_not_counted",
+                   TIE + [("Activ", (2, 0, 6, 1)), ("Activ", (29.999, 0, 30, 1)),
+                          ("DIGISUB", (29.999, -5, 40, 5))],
+                   {"lub_max_um": 5.0})
+    expect_figures("lub_digisub_inside_counted",
+                   TIE + [("Activ", (2, 0, 6, 1)), ("Activ", (29, 0, 30, 1)),
+                          ("DIGISUB", (28, -5, 40, 5))],
+                   {"lub_max_um": 29.0})
+
     expect_figures("lub_no_nplus",
                    TIE + [("Activ", (2, 2, 13.6, 17.8)), ("NWell", (1.5, 1.5, 14.5, 18.5))],
                    {"lub_max_um": 0.0})
@@ -211,10 +228,12 @@ NEIGHBOUR_CASES = [
     ("m1_10_space_0.61", "Metal1", (0, 0, 30, 12), 0.61, 12, 0.3, "m1_10", 1, 0.61, 0),
     ("mx_space_0.23", "Metal2", WIDE_LINE, 0.23, 2, 0.3, "mx", 1, 0.23, 1),
     ("mx_space_0.25", "Metal2", WIDE_LINE, 0.25, 2, 0.3, "mx", 1, 0.25, 0),
+    ("mx_metal4_space_0.23", "Metal4", WIDE_LINE, 0.23, 2, 0.3, "mx", 1, 0.23, 1),
     ("mx_metal5_space_0.23", "Metal5", WIDE_LINE, 0.23, 2, 0.3, "mx", 1, 0.23, 1),
     ("mx_narrow_0.39", "Metal2", (0, 0, 10, 0.39), 0.23, 2, 0.3, "mx", 0, None, 0),
     ("mx10_space_0.59", "Metal3", (0, 0, 30, 12), 0.59, 12, 0.3, "mx10", 1, 0.59, 1),
     ("mx10_space_0.61", "Metal3", (0, 0, 30, 12), 0.61, 12, 0.3, "mx10", 1, 0.61, 0),
+    ("mx10_metal4_space_0.59", "Metal4", (0, 0, 30, 12), 0.59, 12, 0.3, "mx10", 1, 0.59, 1),
     ("mx10_run_9", "Metal3", (0, 0, 30, 12), 0.59, 9, 0.3, "mx10", 1, 2.5, 0),
     ("tm2_space_4.9", "TopMetal2", (0, 0, 60, 6), 4.9, 55, 2, "tm2", 1, 4.9, 1),
     ("tm2_space_5.1", "TopMetal2", (0, 0, 60, 6), 5.1, 55, 2, "tm2", 1, 5.1, 0),
@@ -274,6 +293,13 @@ def check_inputs():
         handle.write("* extracted\n.subckt nokit_core A B\n.ends\n")
     expect_error("netlist_other_cell", ["--netlist", other, good],
                  r"layout_rules: netlist .*/other\.spice defines no subcircuit ota_core")
+    # A cell of the same prefix is another cell
+    for name in ("ota_net", "ota_core_replica"):
+        near = os.path.join(CASES, name + ".spice")
+        with open(near, "w") as handle:
+            handle.write(f"* extracted\n.subckt {name} A B\n.ends\n")
+        expect_error(f"netlist_cell_{name}", ["--netlist", near, good],
+                     rf"layout_rules: netlist .*/{name}\.spice defines no subcircuit ota_core")
     expect_error("netlist_missing", ["--netlist", os.path.join(CASES, "none.spice"), good],
                  r"layout_rules: cannot read netlist .*/none\.spice: .+")
     missing = os.path.join(CASES, "no_such_layout.gds")
@@ -338,11 +364,14 @@ check_latchup()
 check_wide_metal()
 check_inputs()
 
-# Sum up, and fail on a listed miss that now passes
+# Sum up; a listed miss that now passes fails too, so that it leaves the list
 unlisted = [name for name in failed if name not in LISTED]
+misses = [name for name in failed if name in LISTED]
 stale = sorted(name for name in LISTED & ran if name not in failed)
+if misses:
+    print(f"listed misses ({len(misses)}): {' '.join(misses)}")
 if stale:
-    print(f"listed in known_misses.txt but not failing: {' '.join(stale)}")
-print(f"{passed} passed, {len(failed)} failed, "
-      f"{len(failed) - len(unlisted)} of them listed")
-sys.exit(1 if unlisted or stale else 0)
+    print(f"listed in known_misses.txt but passing: {' '.join(stale)}")
+count = len(unlisted) + len(stale)
+print(f"{passed} passed, {count} failed")
+sys.exit(1 if count else 0)

@@ -1,108 +1,17 @@
 #!/usr/bin/env tclsh
 # Tests of the 1 dB compression tool
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+
+start_suite p1db_tests.tcl p1db tools/p1db.tcl
 set cases [file join $root tests cases p1db]
 set figure_names {gain_db ip1db_dbm op1db_dbm}
 set pi [expr {acos(-1.0)}]
-set passed 0
-set failed {}
-set ran {}
-
-# Take another copy of the tool from the command line, as for mutation runs
-if {[llength $argv] > 1} {
-    puts stderr "usage: p1db_tests.tcl ?TOOL?"
-    exit 2
-}
-set tool [file join $root tools p1db.tcl]
-if {[llength $argv] == 1} {
-    set tool [file normalize [lindex $argv 0]]
-}
-if {![file exists $tool]} {
-    puts stderr "p1db_tests: no such tool: $tool"
-    exit 2
-}
-puts "tool $tool"
-
-# Read the listed misses, one name a line with its reason
-set miss_file [file join $root tests known_misses.txt]
-set listed {}
-if {[file exists $miss_file]} {
-    set handle [open $miss_file r]
-    foreach line [split [read $handle] \n] {
-        set line [string trim $line]
-        if {$line ne "" && [string index $line 0] ne "#"} {
-            lappend listed [lindex [regexp -inline {\S+} $line] 0]
-        }
-    }
-    close $handle
-}
-
-proc report {name ok detail} {
-    global passed failed listed ran
-    lappend ran $name
-    if {$ok} {
-        incr passed
-        if {$detail eq ""} {
-            puts "ok    $name"
-        } else {
-            puts "ok    $name ($detail)"
-        }
-    } elseif {$name in $listed} {
-        lappend failed $name
-        puts "MISS  $name: $detail (listed)"
-    } else {
-        lappend failed $name
-        puts "FAIL  $name: $detail"
-    }
-}
-
-# Run the tool and keep its exit code, stdout and stderr apart
-proc run_tool {arguments} {
-    global tool
-    lassign [chan pipe] error_read error_write
-    set status [catch {exec tclsh $tool {*}$arguments 2>@ $error_write} output options]
-    close $error_write
-    set message [string trim [read $error_read]]
-    close $error_read
-    set code 0
-    if {$status} {
-        set code 1
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
-            set code [lindex $error_code 2]
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $code $output $message]
-}
-
-# Run the tool on a table and return its figures, or report the failure
-proc figures {name table} {
-    global cases figure_names
-    lassign [run_tool [list [file join $cases $table]]] code output message
-    if {$code != 0 || $message ne ""} {
-        report $name 0 "tool failed (exit $code): $message"
-        return {}
-    }
-    set result {}
-    foreach line [split [string trim $output] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> key value] || ![string is double -strict $value]} {
-            report $name 0 "not a figure line: '$line'"
-            return {}
-        }
-        dict set result $key $value
-    }
-    if {[dict keys $result] ne $figure_names} {
-        report $name 0 "figures [dict keys $result], expected $figure_names"
-        return {}
-    }
-    return $result
-}
 
 # Compare every figure with its known answer, each within its own tolerance
 proc expect_figures {name table expected} {
-    set result [figures $name $table]
+    global cases figure_names
+    set result [tool_figures $name [list [file join $cases $table]] $figure_names]
     if {$result eq ""} {
         return
     }
@@ -131,25 +40,6 @@ proc expect_exact {name table gain input_point output_point} {
         lappend expected $key $value [expr {1e-5 * abs($value) + 1e-9}]
     }
     expect_figures $name $table $expected
-}
-
-# Expect a bad input to fail with a message naming the fault
-proc expect_error {name arguments pattern} {
-    lassign [run_tool $arguments] code output message
-    if {$code == 0} {
-        report $name 0 "tool passed a bad input: [string map {\n {, }} $output]"
-    } elseif {$output ne ""} {
-        report $name 0 "figures printed before failing: [string map {\n {, }} $output]"
-    } elseif {![regexp -- "^p1db: $pattern\$" $message]} {
-        report $name 0 "unexpected message: $message"
-    } else {
-        report $name 1 ""
-    }
-}
-
-proc expect_table_error {name table pattern} {
-    global cases
-    expect_error $name [list [file join $cases $table]] $pattern
 }
 
 # Convert between sine amplitude in volts and power in dBm, 50 ohm
@@ -349,6 +239,8 @@ expect_table_error p1db_non_numeric garbled.txt {.*/garbled\.txt:3: not a decima
 expect_table_error p1db_nan_field nan.txt {.*/nan\.txt:3: not a finite number: 'NaN'}
 expect_table_error p1db_inf_field inf.txt {.*/inf\.txt:4: not a finite number: '-Inf'}
 expect_table_error p1db_overflow_field overflow.txt {.*/overflow\.txt:3: not a finite number: '1e999'}
+expect_table_error p1db_negative_overflow_field negative_overflow.txt \
+    {.*/negative_overflow\.txt:3: not a finite number: '-1e999'}
 expect_table_error p1db_hex_power hex.txt {.*/hex\.txt:5: not a decimal number: '0x1'}
 expect_table_error p1db_octal_power octal.txt {.*/octal\.txt:5: not a decimal number: '010'}
 expect_table_error p1db_octal_prefix_power octal_prefix.txt {.*/octal_prefix\.txt:5: not a decimal number: '0o1'}
@@ -362,21 +254,4 @@ expect_table_error p1db_repeated_power repeated_pin.txt \
 expect_table_error p1db_repeated_zero repeated_zero.txt \
     {.*/repeated_zero\.txt:5: input power -0\.0 dBm repeats line 3}
 
-# Sum up, and fail on a listed miss that now passes
-set unlisted {}
-foreach name $failed {
-    if {$name ni $listed} {
-        lappend unlisted $name
-    }
-}
-set stale {}
-foreach name $listed {
-    if {$name in $ran && $name ni $failed} {
-        lappend stale $name
-    }
-}
-if {[llength $stale]} {
-    puts "listed in known_misses.txt but not failing: [join $stale { }]"
-}
-puts "$passed passed, [llength $failed] failed, [expr {[llength $failed] - [llength $unlisted]}] of them listed"
-exit [expr {[llength $unlisted] > 0 || [llength $stale] > 0}]
+finish_suite

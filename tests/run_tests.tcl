@@ -1,93 +1,17 @@
 #!/usr/bin/env tclsh
-# Tests of the measurement tools
+# Tests of the control-to-gain tool
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+
+start_suite run_tests.tcl ctrl_gain tools/ctrl_gain.tcl
 set cases [file join $root tests cases]
 set figure_names {range_db min_step_db phase_span_deg slope_db_per_v lin_dev_db}
-set passed 0
-set failed {}
-
-# Take another copy of the tool from the command line, as for mutation runs
-if {[llength $argv] > 1} {
-    puts stderr "usage: run_tests.tcl ?TOOL?"
-    exit 2
-}
-set tool [file join $root tools ctrl_gain.tcl]
-if {[llength $argv] == 1} {
-    set tool [file normalize [lindex $argv 0]]
-}
-if {![file exists $tool]} {
-    puts stderr "run_tests: no such tool: $tool"
-    exit 2
-}
-puts "tool $tool"
-
-# Read the listed misses, one name a line with its reason
-set miss_file [file join $root tests known_misses.txt]
-set listed {}
-if {[file exists $miss_file]} {
-    set handle [open $miss_file r]
-    foreach line [split [read $handle] \n] {
-        set line [string trim $line]
-        if {$line ne "" && [string index $line 0] ne "#"} {
-            lappend listed [lindex [regexp -inline {\S+} $line] 0]
-        }
-    }
-    close $handle
-}
-
-proc report {name ok detail} {
-    global passed failed listed
-    if {$ok} {
-        incr passed
-        puts "ok    $name"
-    } elseif {$name in $listed} {
-        lappend failed $name
-        puts "MISS  $name: $detail (listed)"
-    } else {
-        lappend failed $name
-        puts "FAIL  $name: $detail"
-    }
-}
-
-# Run the tool and keep its exit code, stdout and stderr apart
-proc run_tool {arguments} {
-    global tool
-    lassign [chan pipe] error_read error_write
-    set status [catch {exec tclsh $tool {*}$arguments 2>@ $error_write} output options]
-    close $error_write
-    set message [string trim [read $error_read]]
-    close $error_read
-    set code 0
-    if {$status} {
-        set code 1
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
-            set code [lindex $error_code 2]
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $code $output $message]
-}
 
 # Compare every figure with its known answer
 proc expect_figures {name table expected} {
     global cases figure_names
-    lassign [run_tool [list [file join $cases $table]]] code output message
-    if {$code != 0 || $message ne ""} {
-        report $name 0 "tool failed (exit $code): $message"
-        return
-    }
-    set figures {}
-    foreach line [split [string trim $output] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> key value] || ![string is double -strict $value]} {
-            report $name 0 "not a figure line: '$line'"
-            return
-        }
-        dict set figures $key $value
-    }
-    if {[dict keys $figures] ne $figure_names} {
-        report $name 0 "figures [dict keys $figures], expected $figure_names"
+    set figures [tool_figures $name [list [file join $cases $table]] $figure_names]
+    if {$figures eq ""} {
         return
     }
 
@@ -100,25 +24,6 @@ proc expect_figures {name table expected} {
         }
     }
     report $name 1 ""
-}
-
-# Expect a bad input to fail with a message naming the fault
-proc expect_error {name arguments pattern} {
-    lassign [run_tool $arguments] code output message
-    if {$code == 0} {
-        report $name 0 "tool passed a bad input: [string map {\n {, }} $output]"
-    } elseif {$output ne ""} {
-        report $name 0 "figures printed before failing: [string map {\n {, }} $output]"
-    } elseif {![regexp -- "^ctrl_gain: $pattern\$" $message]} {
-        report $name 0 "unexpected message: $message"
-    } else {
-        report $name 1 ""
-    }
-}
-
-proc expect_table_error {name table pattern} {
-    global cases
-    expect_error $name [list [file join $cases $table]] $pattern
 }
 
 puts "ctrl_gain known answers"
@@ -151,6 +56,8 @@ expect_table_error non_numeric garbled.txt {.*/garbled\.txt:3: not a decimal num
 expect_table_error nan_field nan.txt {.*/nan\.txt:3: not a finite number: 'nan'}
 expect_table_error inf_field inf.txt {.*/inf\.txt:3: not a finite number: 'inf'}
 expect_table_error overflow_field overflow.txt {.*/overflow\.txt:3: not a finite number: '1e999'}
+expect_table_error negative_overflow_field negative_overflow.txt \
+    {.*/negative_overflow\.txt:3: not a finite number: '-1e999'}
 expect_table_error hex_control hex_control.txt {.*/hex_control\.txt:4: not a decimal number: '0x1'}
 expect_table_error octal_control octal_control.txt {.*/octal_control\.txt:4: not a decimal number: '010'}
 expect_table_error octal_prefix_control octal_prefix_control.txt {.*/octal_prefix_control\.txt:4: not a decimal number: '0o1'}
@@ -159,21 +66,4 @@ expect_table_error missing_field missing_field.txt {.*/missing_field\.txt:3: exp
 expect_table_error extra_field extra_field.txt {.*/extra_field\.txt:3: expected 3 fields \(vctrl_v gain_db phase_deg\), got 4}
 expect_table_error repeated_control repeated_control.txt {control voltage 0\.6 appears twice}
 
-# Sum up; a listed miss that passes must be taken off the list
-set unlisted {}
-foreach name $failed {
-    if {$name ni $listed} {
-        lappend unlisted $name
-    }
-}
-set stale {}
-foreach name $listed {
-    if {$name ni $failed} {
-        lappend stale $name
-    }
-}
-if {[llength $stale]} {
-    puts "listed in known_misses.txt but not failing: [join $stale { }]"
-}
-puts "$passed passed, [llength $failed] failed, [expr {[llength $failed] - [llength $unlisted]}] of them listed"
-exit [expr {[llength $unlisted] > 0 || [llength $stale] > 0}]
+finish_suite

@@ -1,83 +1,13 @@
 #!/usr/bin/env tclsh
 # Control-to-gain measurement
 
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 set header {vctrl_v gain_db phase_deg}
 
 proc fail {message} {
     puts stderr "ctrl_gain: $message"
     exit 1
-}
-
-# Read one field as a finite decimal number
-proc number {where field} {
-    if {[string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
-        fail "$where: not a finite number: '$field'"
-    }
-
-    # Tcl also takes 0x1, 0b1 and 0o7 as numbers and reads 010 as octal 8, so
-    # only plain decimals without a leading zero are let through.
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]
-            || [regexp {^[-+]?0[0-9]} $field]} {
-        fail "$where: not a decimal number: '$field'"
-    }
-
-    scan $field %g value
-    if {abs($value) == Inf} {
-        fail "$where: not a finite number: '$field'"
-    }
-    return $value
-}
-
-# Read rows of vctrl, gain in dB and phase in degrees
-proc read_table {path} {
-    global header
-    if {![file exists $path]} {
-        fail "no such file: $path"
-    }
-    set handle [open $path r]
-    set rows {}
-    set line_number 0
-    set header_seen 0
-    while {[gets $handle line] >= 0} {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-
-        # Check the header, which declares the units
-        if {!$header_seen} {
-            set columns [regexp -all -inline {\S+} [string range $line 1 end]]
-            if {[string index $line 0] ne "#" || $columns ne $header} {
-                close $handle
-                fail "$path:$line_number: expected the header '# $header', got '$line'"
-            }
-            set header_seen 1
-            continue
-        }
-        if {[string index $line 0] eq "#"} {
-            continue
-        }
-
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            close $handle
-            fail "$path:$line_number: expected 3 fields ($header), got [llength $fields]"
-        }
-        set row {}
-        foreach field $fields {
-            lappend row [number $path:$line_number $field]
-        }
-        lappend rows $row
-    }
-    close $handle
-    if {!$header_seen} {
-        fail "$path: no header '# $header'"
-    }
-    if {[llength $rows] < 3} {
-        fail "$path: [llength $rows] rows, at least 3 are needed"
-    }
-    return [lsort -real -index 0 $rows]
 }
 
 # Remove 360 degree jumps between neighbours
@@ -154,7 +84,7 @@ if {[info script] eq $argv0} {
     if {[llength $argv] != 1} {
         fail "usage: ctrl_gain.tcl TABLE"
     }
-    dict for {name value} [measure [read_table [lindex $argv 0]]] {
+    dict for {name value} [measure [read_table [lindex $argv 0] $header]] {
         puts [format "%s = %.6g" $name $value]
     }
 }

@@ -70,6 +70,13 @@ if {![file isdirectory $run_dir]} {
 say "run: $run_name"
 say "reading $run_dir"
 
+source [file join $root tools table.tcl]
+
+set python /opt/eda/bin/python
+if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+    set python $env(PYTHON_EXE)
+}
+
 proc read_file {path} {
     if {![file isfile $path]} {
         fail "missing file $path"
@@ -80,263 +87,57 @@ proc read_file {path} {
     return $text
 }
 
-# Read one finite decimal number, as the measurement tools do
-proc number {where field} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]
-            || [regexp {^[-+]?0[0-9]} $field]} {
-        fail "$where: not a decimal number: '$field'"
+proc read_report {path} {
+    if {[catch {json::json2dict [read_file $path]} report]} {
+        fail "$path: cannot read the JSON: $report"
     }
-    scan $field %g value
-    if {abs($value) == Inf} {
-        fail "$where: not a finite number: '$field'"
-    }
-    return $value
+    return $report
 }
 
-# Skip blanks, line ends and comments inside a TOML value
-proc toml_space {text index} {
-    while {$index < [string length $text]} {
-        set char [string index $text $index]
-        if {$char eq "#"} {
-            set end [string first \n $text $index]
-            if {$end < 0} {
-                return [string length $text]
-            }
-            set index $end
-        } elseif {[string is space $char]} {
-            incr index
-        } else {
-            break
-        }
+proc report_get {report path where} {
+    if {![dict exists $report {*}$path]} {
+        fail "$where: no [join $path .]"
     }
-    return $index
+    return [dict get $report {*}$path]
 }
 
-# Parse one TOML value at index; an unclosed array or table raises MORE, so
-# the caller can join the next line
-proc toml_value {text index where} {
-    set index [toml_space $text $index]
-    set char [string index $text $index]
-    if {$char eq ""} {
-        return -code error -errorcode MORE "value missing"
-    }
-    if {$char eq "\""} {
-        if {[string range $text $index $index+2] eq "\"\"\""} {
-            fail "$where: multi-line strings are not read"
-        }
-        set value ""
-        incr index
-        while 1 {
-            set char [string index $text $index]
-            if {$char eq "" || $char eq "\n"} {
-                fail "$where: unterminated string"
-            }
-            if {$char eq "\""} {
-                return [list $value [expr {$index + 1}]]
-            }
-            if {$char eq "\\"} {
-                set next [string index $text $index+1]
-                switch -- $next {
-                    \" - \\ { append value $next }
-                    n { append value \n }
-                    t { append value \t }
-                    default { fail "$where: unknown escape \\$next" }
-                }
-                incr index 2
-                continue
-            }
-            append value $char
-            incr index
-        }
-    }
-    if {$char eq "'"} {
-        set end [string first ' $text $index+1]
-        if {$end < 0 || [string first \n [string range $text $index $end]] >= 0} {
-            fail "$where: unterminated string"
-        }
-        return [list [string range $text $index+1 $end-1] [expr {$end + 1}]]
-    }
-    if {$char eq "\["} {
-        set items {}
-        set index [toml_space $text [expr {$index + 1}]]
-        while 1 {
-            set char [string index $text $index]
-            if {$char eq ""} {
-                return -code error -errorcode MORE "unclosed array"
-            }
-            if {$char eq "\]"} {
-                return [list $items [expr {$index + 1}]]
-            }
-            lassign [toml_value $text $index $where] item index
-            lappend items $item
-            set index [toml_space $text $index]
-            set char [string index $text $index]
-            if {$char eq ","} {
-                set index [toml_space $text [expr {$index + 1}]]
-            } elseif {$char ne "\]" && $char ne ""} {
-                fail "$where: expected , or \] in an array, got '$char'"
-            }
-        }
-    }
-    if {$char eq "\{"} {
-        set table {}
-        set index [toml_space $text [expr {$index + 1}]]
-        while 1 {
-            set char [string index $text $index]
-            if {$char eq ""} {
-                return -code error -errorcode MORE "unclosed table"
-            }
-            if {$char eq "\}"} {
-                return [list $table [expr {$index + 1}]]
-            }
-            if {![regexp -start $index {\A([A-Za-z0-9_-]+)\s*=} $text match key]} {
-                fail "$where: expected a key in an inline table"
-            }
-            lassign [toml_value $text [expr {$index + [string length $match]}] $where] item index
-            dict set table $key $item
-            set index [toml_space $text $index]
-            if {[string index $text $index] eq ","} {
-                set index [toml_space $text [expr {$index + 1}]]
-            }
-        }
-    }
-    if {[regexp -start $index {\A(true|false|[-+]?[0-9][0-9_.eE+-]*)} $text match]} {
-        if {$match eq "true"} {
-            return [list 1 [expr {$index + 4}]]
-        }
-        if {$match eq "false"} {
-            return [list 0 [expr {$index + 5}]]
-        }
-        number $where $match
-        return [list $match [expr {$index + [string length $match]}]]
-    }
-    fail "$where: cannot read the value at '[string range $text $index $index+20]'"
+# Read a configuration with Python's TOML reader. Included files come first
+# and add up, lists joined and tables merged, as signoff reads them.
+set toml_to_json {
+import json, os, sys, tomllib
+
+def add(into, data):
+    for key, value in data.items():
+        if isinstance(value, list) and isinstance(into.get(key), list):
+            into[key] = into[key] + value
+        elif isinstance(value, dict) and isinstance(into.get(key), dict):
+            add(into[key], value)
+        else:
+            into[key] = value
+
+def load(path):
+    with open(os.path.join(sys.argv[1], path), "rb") as handle:
+        data = tomllib.load(handle)
+    included = data.pop("include", [])
+    merged = {}
+    for name in [included] if isinstance(included, str) else included:
+        add(merged, load(name))
+    add(merged, data)
+    return merged
+
+print(json.dumps(load(sys.argv[2])))
 }
 
-# Read a configuration into a list of {kind header body}, included files first
-proc read_toml {path} {
-    global root
-    set entries {}
-    set current [list root "" {}]
-    set lines [split [read_file $path] \n]
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set line [lindex $lines $i]
-        set where "$path:[expr {$i + 1}]"
-        set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $trimmed -> header]} {
-            lappend entries $current
-            set current [list array $header {}]
-            continue
-        }
-        if {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]\s*(#.*)?$} $trimmed -> header]} {
-            lappend entries $current
-            set current [list table $header {}]
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=(.*)$} $trimmed -> key rest]} {
-            fail "$where: cannot read '$trimmed'"
-        }
-
-        # Join lines until an array or inline table closes
-        while {[catch {toml_value $rest 0 $where} parsed options]} {
-            if {[dict get $options -errorcode] ne "MORE"} {
-                return -options $options $parsed
-            }
-            incr i
-            if {$i >= [llength $lines]} {
-                fail "$where: $parsed at the end of the file"
-            }
-            append rest \n [lindex $lines $i]
-        }
-        lassign $parsed value next
-        set tail [string trim [string range $rest $next end]]
-        if {$tail ne "" && [string index $tail 0] ne "#"} {
-            fail "$where: text after the value: '$tail'"
-        }
-        set body [lindex $current 2]
-        if {[dict exists $body $key]} {
-            fail "$where: key $key given twice"
-        }
-        dict set body $key $value
-        lset current 2 $body
+proc read_configuration {path} {
+    global python root toml_to_json
+    if {![file isfile [file join $root $path]]} {
+        fail "missing configuration $path"
     }
-    lappend entries $current
-
-    # Put included files ahead of the file's own entries
-    set body [lindex $entries 0 2]
-    if {[dict exists $body include]} {
-        set included {}
-        foreach file [dict get $body include] {
-            lappend included {*}[read_toml [file join $root $file]]
-        }
-        set entries [concat $included $entries]
+    if {[catch {exec $python -c $toml_to_json $root $path} text]
+            || [catch {json::json2dict $text} config]} {
+        fail "$path: cannot read the configuration: $text"
     }
-    return $entries
-}
-
-proc entries_of {entries kind header} {
-    set result {}
-    foreach entry $entries {
-        lassign $entry entry_kind entry_header body
-        if {$entry_kind eq $kind && $entry_header eq $header} {
-            lappend result $body
-        }
-    }
-    return $result
-}
-
-# Split a Markdown table line into trimmed cells
-proc table_cells {line} {
-    set line [string trim $line]
-    if {[string index $line 0] ne "|" || [string index $line end] ne "|"} {
-        return -code error "not a table line"
-    }
-    set cells {}
-    foreach cell [split [string range $line 1 end-1] |] {
-        lappend cells [string trim $cell]
-    }
-    return $cells
-}
-
-# Read signoff's table.md into a list of dicts keyed by column
-proc read_table_md {path} {
-    set lines {}
-    foreach line [split [read_file $path] \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines $line
-        }
-    }
-    if {[llength $lines] < 2} {
-        fail "$path: no table"
-    }
-    if {[catch {table_cells [lindex $lines 0]} columns]} {
-        fail "$path:1: cannot read the header '[lindex $lines 0]'"
-    }
-    foreach needed {Row Limit Worst Unit Where Status} {
-        if {$needed ni $columns} {
-            fail "$path: no column $needed in '[lindex $lines 0]'"
-        }
-    }
-    if {![regexp {^\|(\s*:?-+:?\s*\|)+$} [string trim [lindex $lines 1]]]} {
-        fail "$path:2: expected the separator line, got '[lindex $lines 1]'"
-    }
-    set rows {}
-    set line_number 2
-    foreach line [lrange $lines 2 end] {
-        incr line_number
-        if {[catch {table_cells $line} cells] || [llength $cells] != [llength $columns]} {
-            fail "$path:$line_number: cannot read '$line' as [llength $columns] columns"
-        }
-        set row {}
-        foreach column $columns cell $cells {
-            dict set row $column $cell
-        }
-        lappend rows $row
-    }
-    return $rows
+    return $config
 }
 
 # Read signoff's values.csv into a list of dicts keyed by column
@@ -366,51 +167,6 @@ proc read_values {path} {
     return $rows
 }
 
-# Read a whitespace table whose first line is '# COLUMNS'
-proc read_columns {path header} {
-    set rows {}
-    set line_number 0
-    set header_seen 0
-    foreach line [split [read_file $path] \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {!$header_seen} {
-            if {[string index $line 0] ne "#"
-                    || [regexp -all -inline {\S+} [string range $line 1 end]] ne $header} {
-                fail "$path:$line_number: expected the header '# $header', got '$line'"
-            }
-            set header_seen 1
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $header]} {
-            fail "$path:$line_number: expected [llength $header] fields ($header), got [llength $fields]"
-        }
-        set row {}
-        foreach field $fields {
-            lappend row [number $path:$line_number $field]
-        }
-        lappend rows $row
-    }
-    if {!$header_seen} {
-        fail "$path: empty, expected the header '# $header'"
-    }
-    if {[llength $rows] < 2} {
-        fail "$path: [llength $rows] data lines, a curve needs at least 2"
-    }
-    return $rows
-}
-
-proc json_get {data path where} {
-    if {![dict exists $data {*}$path]} {
-        fail "$where: no [join $path .]"
-    }
-    return [dict get $data {*}$path]
-}
-
 # Three significant figures, plain decimals from 0.001 up
 proc figure {value} {
     if {$value == 0} {
@@ -433,50 +189,43 @@ proc figure {value} {
     return [string map {e+ e} $text]
 }
 
-proc limit_text {spec} {
-    set has_min [dict exists $spec min]
-    set has_max [dict exists $spec max]
+proc limit_text {bounds} {
+    set has_min [dict exists $bounds min]
+    set has_max [dict exists $bounds max]
     if {$has_min && $has_max} {
-        return "[dict get $spec min] to [dict get $spec max]"
+        return "[dict get $bounds min] to [dict get $bounds max]"
     }
     if {$has_min} {
-        return ">= [dict get $spec min]"
+        return ">= [dict get $bounds min]"
     }
     if {$has_max} {
-        return "<= [dict get $spec max]"
+        return "<= [dict get $bounds max]"
     }
     return "none"
 }
 
-# Check signoff's limit text against the configuration's bounds
-proc check_limit {spec text where} {
+# Read the limit and the place of the worst figure from signoff's text for a
+# row, "VALUE UNIT (LIMIT) at WHERE; N values from LOW to HIGH"
+proc read_result {text where} {
+    if {![regexp {^\S+(?: \S+)? \(([^()]*)\) at ([^;]+)(;.*)?$} $text -> limit at]} {
+        fail "$where: cannot read the result '$text'"
+    }
     set bounds {}
-    if {$text eq "no limit"} {
-        set bounds {}
-    } else {
-        foreach part [split $text ,] {
+    if {$limit ne "no limit"} {
+        foreach part [split $limit ,] {
             set part [string trim $part]
             if {[regexp {^at least (\S+)$} $part -> bound]} {
-                dict set bounds min [number $where $bound]
+                number $where $bound
+                dict set bounds min $bound
             } elseif {[regexp {^at most (\S+)$} $part -> bound]} {
-                dict set bounds max [number $where $bound]
+                number $where $bound
+                dict set bounds max $bound
             } else {
-                fail "$where: cannot read the limit '$text'"
+                fail "$where: cannot read the limit '$limit'"
             }
         }
     }
-    foreach side {min max} {
-        if {[dict exists $spec $side] != [dict exists $bounds $side]
-                || ([dict exists $spec $side]
-                    && [dict get $spec $side] != [dict get $bounds $side])} {
-            fail "$where: the run's limit '$text' differs from the configuration's\
-                ([limit_text $spec]); was the run made from another commit?"
-        }
-    }
-}
-
-proc close_to {a b} {
-    expr {abs($a - $b) <= 5e-4 * max(abs($a), abs($b)) + 1e-15}
+    return [list $bounds [string trim $at]]
 }
 
 # Find where a row's figure comes from
@@ -537,38 +286,31 @@ proc row_source {configuration spec values} {
     }
 }
 
-# Read the status that signoff gave a row
-proc row_status {spec text where} {
-    if {![regexp {^(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?$} $text -> result - stretch_mark]} {
-        fail "$where: cannot read the status '$text'"
-    }
-    set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]
-    if {$stretch != ($stretch_mark ne "")} {
-        fail "$where: status '$text' disagrees with the configuration's stretch flag"
-    }
-    set word [dict get {met met missed missed measured reported {not measured} {not run}} $result]
+# Find signoff's verdict on a row: the item of a gating row, or the note of
+# a stretch row. Returns the word and the text after it.
+proc row_verdict {report name stretch where} {
     if {$stretch} {
-        return "stretch, $word"
+        foreach note [report_get $report {checks spec notes} $where] {
+            if {[regexp {^stretch row (\S+), (met|missed|measured|not measured)( on the schematic)?: (.*)$} \
+                    $note -> noted word - text] && $noted eq $name} {
+                set word [dict get {met met missed missed measured reported {not measured} {not run}} $word]
+                return [list $word $text]
+            }
+        }
+        fail "$where: no note on the stretch row $name"
     }
-    if {$word eq "reported"} {
-        fail "$where: a row that is not stretch is only 'measured'"
-    }
-    return $word
-}
-
-# Why signoff measured no figure for a row
-proc not_run_reason {report name where} {
-    foreach item [json_get $report {checks spec items} $where] {
-        if {[dict exists $item name] && [dict get $item name] eq $name && [dict exists $item text]} {
-            return [dict get $item text]
+    foreach item [report_get $report {checks spec items} $where] {
+        if {[dict exists $item name] && [dict get $item name] eq $name} {
+            set status [report_get $item status "$where, item $name"]
+            set text [report_get $item text "$where, item $name"]
+            switch -- $status {
+                pass { return [list met $text] }
+                fail { return [list missed $text] }
+                default { fail "$where: item $name has the status '$status'" }
+            }
         }
     }
-    foreach note [json_get $report {checks spec notes} $where] {
-        if {[regexp "^stretch row [string map {. \\.} $name], not measured: (.*)$" $note -> reason]} {
-            return $reason
-        }
-    }
-    fail "$where: row $name has no figure and the report gives no reason"
+    fail "$where: no item for the row $name"
 }
 
 proc typical {values} {
@@ -604,120 +346,105 @@ proc typical {values} {
     return "$low to $high"
 }
 
-# Gather one configuration's rows with their figures from the run
-proc read_configuration {name} {
-    global root run_dir corner_names
+# Gather one configuration's rows with signoff's verdicts and figures
+proc read_run {name} {
+    global run_dir corner_names
 
-    set config_path [file join $root signoff $name.toml]
-    set entries [read_toml $config_path]
+    set config_path signoff/$name.toml
+    set config [read_configuration $config_path]
     set folder [file join $run_dir $name]
-    set spec_dir [file join $folder spec]
-    set table [read_table_md [file join $spec_dir table.md]]
-    set values [read_values [file join $spec_dir values.csv]]
     set report_path [file join $folder report.json]
-    if {[catch {json::json2dict [read_file $report_path]} report]} {
-        fail "$report_path: cannot read the JSON: $report"
-    }
+    set report [read_report $report_path]
+    set values [read_values [file join $folder spec values.csv]]
+    set figures [report_get $report figures $report_path]
 
     set configuration [dict create name $name report $report benches {} cells {} extracted {} corners {}]
-    foreach bench [entries_of $entries array bench] {
-        dict set configuration benches [dict get $bench name] $bench
-    }
-    foreach library [entries_of $entries table library] {
-        if {[dict exists $library cells]} {
-            dict set configuration cells [dict get $library cells]
+    foreach key {spec corner} {
+        if {![dict exists $config $key]} {
+            fail "$config_path: no \[\[$key\]\]"
         }
     }
-    foreach cell [entries_of $entries array cell] {
-        if {[dict exists $cell extracted]} {
-            dict lappend configuration extracted [dict get $cell name]
+    if {[dict exists $config bench]} {
+        foreach bench [dict get $config bench] {
+            dict set configuration benches [dict get $bench name] $bench
         }
     }
-    foreach corner [entries_of $entries array corner] {
+    if {[dict exists $config library cells]} {
+        dict set configuration cells [dict get $config library cells]
+    }
+    if {[dict exists $config cell]} {
+        foreach cell [dict get $config cell] {
+            if {[dict exists $cell extracted]} {
+                dict lappend configuration extracted [dict get $cell name]
+            }
+        }
+    }
+    foreach corner [dict get $config corner] {
         dict lappend configuration corners $corner
         lappend corner_names [dict get $corner name]
     }
 
-    # Match each row to its line in table.md by its words
-    set claimed {}
     set rows {}
-    foreach spec [entries_of $entries array spec] {
+    foreach spec [dict get $config spec] {
         foreach key {name figure about} {
             if {![dict exists $spec $key]} {
                 fail "$config_path: a \[\[spec\]\] row has no $key"
             }
         }
         set row_name [dict get $spec name]
-        set where "[file join $spec_dir table.md], row $row_name"
-        set matches [lsearch -all -exact [lmap line $table {dict get $line Row}] [dict get $spec about]]
-        if {[llength $matches] != 1} {
-            fail "$where: [llength $matches] lines read '[dict get $spec about]', expected 1"
-        }
-        lappend claimed [lindex $matches 0]
-        set line [lindex $table [lindex $matches 0]]
-        check_limit $spec [dict get $line Limit] $where
-
+        set stretch [expr {[dict exists $spec stretch] && [string is true -strict [dict get $spec stretch]]}]
+        set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
         set row_values {}
         foreach value $values {
             if {[dict get $value row] eq $row_name} {
                 lappend row_values $value
             }
         }
-        set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
-        foreach value $row_values {
-            if {[dict get $value unit] ne $unit} {
-                fail "$where: values.csv gives unit '[dict get $value unit]', the configuration '$unit'"
-            }
-        }
 
-        set status [row_status $spec [dict get $line Status] $where]
-        set row [dict create name $row_name about [dict get $spec about] limit [limit_text $spec] \
-            unit $unit status $status figure [dict get $spec figure] spec $spec values $row_values]
-        if {[string match "*not run" $status]} {
-            if {[llength $row_values] > 0} {
-                fail "$where: marked not measured, but values.csv holds [llength $row_values] values"
+        lassign [row_verdict $report $row_name $stretch $report_path] status text
+        set row [dict create name $row_name about [dict get $spec about] unit $unit \
+            figure [dict get $spec figure] values $row_values]
+        if {[dict exists $figures spec.$row_name]} {
+            lassign [read_result $text "$report_path, row $row_name"] bounds at
+            set worst [number "$report_path, figure spec.$row_name" [dict get $figures spec.$row_name]]
+            dict set row typical [typical $row_values]
+            dict set row worst [figure $worst]
+            dict set row at $at
+        } elseif {$status eq "not run" || (!$stretch && $status eq "missed")} {
+            # A row with no figure gives no limit in its text, so the
+            # configuration's bounds are shown
+            set status "not run"
+            set bounds {}
+            foreach side {min max} {
+                if {[dict exists $spec $side]} {
+                    dict set bounds $side [dict get $spec $side]
+                }
             }
-            dict set row reason [not_run_reason $report $row_name "$folder/report.json"]
+            dict set row reason [string trimright $text .]
             dict set row typical ""
             dict set row worst ""
             dict set row at ""
         } else {
-            if {[llength $row_values] == 0} {
-                fail "$where: marked '[dict get $line Status]', but values.csv has no value"
-            }
-            set worst [number $where [dict get $line Worst]]
-            set found 0
-            foreach value $row_values {
-                if {[close_to $worst [dict get $value value]]} {
-                    set found 1
-                }
-            }
-            if {!$found} {
-                fail "$where: the worst figure [dict get $line Worst] is none of the row's values in values.csv"
-            }
-            dict set row typical [typical $row_values]
-            dict set row worst [figure $worst]
-            dict set row at [dict get $line Where]
+            fail "$report_path: row $row_name is $status but has no figure spec.$row_name"
         }
+        if {$stretch} {
+            set status "stretch, $status"
+        }
+        dict set row status $status
+        dict set row bounds $bounds
+        dict set row limit [limit_text $bounds]
         dict set row source [row_source $configuration $spec $row_values]
         lappend rows $row
     }
-
-    for {set i 0} {$i < [llength $table]} {incr i} {
-        if {$i ni $claimed} {
-            fail "[file join $spec_dir table.md]: the row '[dict get [lindex $table $i] Row]' is in no \[\[spec\]\] of\
-                $config_path; was the run made from another commit?"
-        }
-    }
     dict set configuration rows $rows
-    say "$name: [llength $rows] rows"
+    say "$name: [llength $rows] rows, SIGNOFF [report_get $report verdict $report_path]"
     return $configuration
 }
 
 set corner_names {}
 set runs {}
 foreach name $configurations {
-    dict set runs $name [read_configuration $name]
+    dict set runs $name [read_run $name]
 }
 
 proc find_row {configuration name} {
@@ -727,6 +454,15 @@ proc find_row {configuration name} {
         }
     }
     fail "no row $name in the [dict get $configuration name] configuration"
+}
+
+# Bound of a row that a plot draws
+proc row_bound {configuration name side} {
+    set bounds [dict get [find_row $configuration $name] bounds]
+    if {![dict exists $bounds $side]} {
+        fail "row $name has no $side limit to draw"
+    }
+    return [dict get $bounds $side]
 }
 
 # Typical value of a row as a number, the largest where several are at tt
@@ -801,7 +537,7 @@ set gain_plot {}
 set phase_plot {}
 foreach corner_entry [dict get $vga corners] {
     set corner [dict get $corner_entry name]
-    set rows [read_columns [file join $vga_spec ctrl $corner ctrl_table.txt] {vctrl_v gain_db phase_deg}]
+    set rows [read_table [file join $vga_spec ctrl $corner ctrl_table.txt] {vctrl_v gain_db phase_deg} -least 2]
     if {$corner eq "tt"} {
         set ctrl_tt $rows
     }
@@ -836,11 +572,10 @@ set plot_ctrl [gnuplot gain_vs_vctrl $script]
 set sparam_header {freq_hz s21_db s21_deg s11_db s22_db}
 set script ""
 set curves {}
-set s11_row [find_row $vga s11]
-set s11_limit [dict get $s11_row spec max]
-set s22_limit [dict get [find_row $vga s22] spec max]
+set s11_limit [row_bound $vga s11 max]
+set s22_limit [row_bound $vga s22 max]
 foreach vctrl {0.9 0.3} dash {1 2} {
-    set rows [read_columns [file join $vga_spec sparam tt_vctrl_$vctrl sparam_wide.txt] $sparam_header]
+    set rows [read_table [file join $vga_spec sparam tt_vctrl_$vctrl sparam_wide.txt] $sparam_header -least 2]
     set block [string map {. _} v$vctrl]
     append script [data_block $block $rows]
     lappend curves "\$$block using (\$1/1e9):2 with lines lw 2 dt $dash lc rgb '#1f4e9c' title 'S21, $vctrl V'"
@@ -858,8 +593,8 @@ if {$s11_limit != $s22_limit} {
 set plot_sparam [gnuplot sparam $script]
 
 # Plot NF against frequency at maximum gain
-set nf_rows [read_columns [file join $vga_spec noise tt_vctrl_0.9 nf_wide.txt] {freq_hz nf_db}]
-set nf_limit [dict get [find_row $vga nf] spec max]
+set nf_rows [read_table [file join $vga_spec noise tt_vctrl_0.9 nf_wide.txt] {freq_hz nf_db} -least 2]
+set nf_limit [row_bound $vga nf max]
 set script [data_block nf $nf_rows]
 append script "set object 1 rect from 1,graph 0 to 2.5,graph 1 behind fc rgb '#f0f0f0' fs solid noborder\n"
 append script "set label 'limit at 2 GHz' at 2,$nf_limit point pt 9 ps 1.5 lc rgb '#555555' offset 1,0\n"
@@ -875,7 +610,7 @@ set compress_sources {}
 foreach kind {transistor model} color {#c0392b #1f4e9c} style {{linespoints pt 7 ps 0.6} lines} {
     set path [file join $compress_dir compress_$kind.txt]
     if {[file exists $path]} {
-        set rows [read_columns $path {pin_dbm pout_dbm}]
+        set rows [read_table $path {pin_dbm pout_dbm} -least 2]
         append script [data_block $kind $rows]
         lappend curves "\$$kind using 1:2 with $style lw 2 lc rgb '$color' title '[dict get {transistor {transistors, transient} model {model, power sweep}} $kind]'"
         lappend compress_sources $kind
@@ -884,7 +619,7 @@ foreach kind {transistor model} color {#c0392b #1f4e9c} style {{linespoints pt 7
 if {[llength $curves] == 0} {
     fail "no compression table: neither compress_transistor.txt nor compress_model.txt in $compress_dir"
 }
-set op1db_target [dict get [find_row $vga op1db] spec min]
+set op1db_target [row_bound $vga op1db min]
 append script "set arrow from graph 0,first $op1db_target to graph 1,first $op1db_target nohead dt 3 lw 1.5 lc rgb '#555555'\n"
 append script "set label 'output P1dB target (stretch)' at graph 0.02,first $op1db_target offset 0,0.6 tc rgb '#555555'\n"
 append script "set xlabel 'Input power (dBm)'\nset ylabel 'Output power (dBm)'\nset key bottom right\n"
@@ -966,7 +701,7 @@ foreach name $configurations {
 }
 
 proc verdict {configuration} {
-    set verdict [json_get [dict get $configuration report] verdict "[dict get $configuration name]/report.json"]
+    set verdict [report_get [dict get $configuration report] verdict "[dict get $configuration name]/report.json"]
     return "SIGNOFF $verdict"
 }
 
@@ -1063,7 +798,7 @@ line
 line "| Check | Status | Result |"
 line "|---|---|---|"
 foreach check {drc lvs pex} label {DRC {LVS against the schematic} {Extraction}} {
-    set result [json_get [dict get $ota_core report] [list checks $check] ota_core/report.json]
+    set result [report_get [dict get $ota_core report] [list checks $check] ota_core/report.json]
     set texts [lmap item [dict get $result items] {dict get $item text}]
     line "| $label | [dict get $result status] | [cell [join $texts {; }]] |"
 }

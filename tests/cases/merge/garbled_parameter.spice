@@ -1,0 +1,4 @@
+* garbled_parameter: a length without its equals sign
+.subckt ota_core OUTN CGP XP VSS
+X3 OUTN CGP XP VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l 0.13u pre_layout=0
+.ends
