@@ -24,12 +24,12 @@ set outer_depth 0.265e-6
 # Convert a SPICE number with its scale suffix
 proc value {text} {
     if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number suffix]} {
-        error "not a number: $text"
+        fail "not a number: $text"
     }
     set scale [dict create "" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
     set suffix [string tolower $suffix]
     if {![dict exists $scale $suffix]} {
-        error "unknown scale in $text"
+        fail "unknown scale in $text"
     }
     return [expr {$number * [dict get $scale $suffix]}]
 }

@@ -147,6 +147,9 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 | tools/layout_rules.py | the project's measure of LU.b and of the space beside wide metal on a GDS |
 | tools/merge_fingers.tcl | merges the extracted core's fingers into one device a drawn unit |
 | tools/fingers_vs_units.tcl | `make representation`: the sparam testbench with both forms of the extracted core |
+| tools/table.tcl | the table reader shared by tools/ctrl_gain.tcl, tools/p1db.tcl and tools/datasheet.tcl |
+| tools/datasheet.tcl | writes doc/datasheet.md and doc/plots/ from a sign-off run's report.json and bench tables |
+| tests/harness.tcl | the harness of `make unit`, which runs every test suite and prints one closing line |
 | tools/corners.tcl | `make corners`: the sweep over the whole operating range behind doc/corners.md |
 | layout/units.tcl, layout/unit_cascode.tcl, benches/unit/ | the device-unit procedures of the core's layout, and one cascode unit drawn alone for `make unitcap` |
 | tools/ota_replicas.tcl | writes replicas of the OTA devices for the headroom testbench |
