@@ -407,9 +407,9 @@ now covers it.
      - Gain range in mismatch near its limit at ss_cold
      - Mismatch rows at ss_cold
      - gain_range_mismatch_slow, gain_max_mismatch_slow
-     - see README results
+     - met: range 12.69 dB and maximum gain 16.96 dB in the worst samples (CI run on 156a014)
    * - 8
      - README, make sim and stale figures; duplicated reader and test harness; datasheet generator with its own parsers; surviving mutants
-     - README figures from the CI run named in it
-     - README; make unit
-     - partly done: the reader, harness, datasheet and mutant work is not merged in this change
+     - README figures from the CI run named in it; one table reader (tools/table.tcl) and one harness (tests/harness.tcl); tools/datasheet.tcl reads report.json; tests for the merge and the surviving mutants
+     - README; make unit (163 passed in the CI run on d145ea2)
+     - done; each listed mutant of p1db, layout_rules and merge_fingers was applied to a copy and failed make unit
