@@ -156,3 +156,27 @@ Attempt 1 also ran on the extracted core, which gives the same operating point a
 | 3 | Attempt 2 with the input pair at 120 um, the cascodes at 96 um, the replica finger M23 at 6 um and R3 at 47 um | 0.002 V (M29 at VCTRL 0.3 V, M3 0.004 V at 0.9 V), floor diodes and copies 0.021 to 0.037 V | 0.049 V | Not kept. The span that the input pair and cascode leave for X at ff_hot_low, VCTRL 0.9 V, is still 0.009 V short, so no setting of X - S passes there. The 50% wider devices also load the nodes that already set the flatness miss |
 
 Closing the row needs less current from the bias cell at ff and 85 C, where its full-scale tail is 41% above typical, or a signal stack with more V_dsat to spare than attempt 3 found.
+
+## Headroom over the whole operating range
+
+`make corners` runs the power testbench at 135 corners (five processes, 1.08, 1.2 and 1.32 V, -40, 27 and 85 C, typical, bcs and wcs passives) at VCTRL 0.3 and 0.9 V. On the design of commit 76532fe the row missed at 59 of the 135 corners, worst -0.066 V (M29 at fs, 1.32 V, 85 C, wcs, VCTRL 0.3 V), and at 103 of the 270 operating points (corner and VCTRL) of the attempts' runs below. Three groups of devices set the misses.
+
+| Devices | Where | Cause |
+|---|---|---|
+| M29 | Every 85 C corner of tt, ff and fs, at every supply | VG = VR - V_SG(M28) fell to 0.11 V at fs, 85 C against a V_dsat of 0.17 V. M28 ran at 0.4 A/m and L = 0.26 um, and M29 mirrored the ICM diode's density |
+| M3, M4 | 1.08 V at 27 and 85 C, ff, fs and tt | X sits at VCAS - V_GS(M3), and VCAS follows XT + V_GS(M32). X rises from 0.40 V at ss, -40 C to 0.47 V at ff, 85 C, while the span that the input pair and cascode leave for it falls to [0.411, 0.413] V at ff, 85 C, VCTRL 0.9 V |
+| M12, M24, M25, M26 | 85 C, ff, fs and tt, every supply | The L = 2 um floor diode and the SR replica run at V_GS 0.15 to 0.17 V, and PSP gives these moderately inverted devices a V_dsat of 0.13 to 0.14 V at 85 C. Raising S or SR to clear them takes the same voltage from the input pair at ss, -40 C |
+
+The signal stack itself fits at every 1.08 V corner. With X placed at the centre of its span, the input pair and cascode would each keep 0.051 V or more at every corner, but that span is only 0.002 to 0.012 V wide at 85 C and VCTRL 0.9 V for ff, fs and tt with bcs and typical passives. No bias of X that follows process and temperature the way VCAS does can stay inside it. At ss, -40 C, VCAS reaches VDD and X cannot rise further, so the input pair holds 0.044 V at bcs passives whatever X's bias.
+
+The attempts below ran as operating points of the power testbench's deck at every corner, with the extracted core's netlist edited as listed. Attempt 1 was then built into the schematic and layout and rerun with `signoff sim` at the corners named in its row.
+
+| Attempt | Change | Operating points missed (of 270) and worst | Result |
+|---|---|---|---|
+| 1 | M28 and M30 at L = 0.13 um, M28 64 um and M31 32 um so that both level shifters run at about 0.05 A/m, M29 at 1 um (about 3 uA) | 92, worst -0.006 V (M25 at ff, 1.08 V, 85 C, wcs, VCTRL 0.3 V). M29 holds 0.052 V or more everywhere. At fs, 1.08 V, 85 C, wcs the row reads 0.008 V against -0.054 V before (`signoff sim build/corners/vga-corners.toml power --corner fs_v108_t85_wcs`, the configuration that `make corners` writes) | Kept. The CI corners keep their figures (0.0506 V worst at ss_hot, `signoff sim signoff/vga.toml power`). NF at ss_hot moves from 7.460 to 7.475 dB and power at tt from 22.05 to 21.90 mW |
+| 2 | Attempt 1 with the X bias moved toward the centre of its span: M43 8 um, M33 32 um, R3 63.4 um, and M26 160 um to lift SR | 93, worst -0.004 V (M25). The cascodes hold 0.049 V or more everywhere, but the input pair falls to 0.027 V at ss, 1.08 V, 85 C, bcs and the floor diodes stay under 0.01 V | Not kept. It moves the misses from the cascodes to the input pair |
+| 3 | Attempt 2 with a third of the full-scale cell's resistor RH in rsil (+3100 ppm/K), for 6% less full-scale current at 85 C | 94, worst -0.004 V (M25) | Not kept. The current at 85 C falls but X's placement, not the V_dsat sum, sets the cascode margin, and the floor diodes do not depend on it |
+
+Also tried as single what-ifs: the X bias referenced to ground instead of SR (R3 to VSS, M26 at half width), which drops the input pair to -0.05 V at ss, -40 C; M32 at the cascode's current density with a 4 kohm pull-up, which pins VCAS at VDD or, with R3 cut to 20 um, leaves X 0.05 V apart between ff and ss.
+
+Closing the row over the whole range needs less V_dsat in the stack at 85 C or a wider span for X: a full-scale current that does not rise by 37% from ss to ff at 85 C (the full-scale cell holds gm constant over process, which costs V_dsat at ff), cascodes with a lower V_GS at ss, -40 C (wider devices, which load the outputs that set the flatness), or floor-mirror devices with a higher threshold together with that cascode. Each of these takes flatness or noise margin at the CI corners and was not taken here.
