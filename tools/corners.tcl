@@ -64,6 +64,20 @@ foreach process $processes {
     }
 }
 
+# Find the corners that signoff/vga.toml already keeps for CI under the same
+# names; the included file defines them, and defining them again is an error
+set kept {}
+set handle [open signoff/vga.toml r]
+set in_corner 0
+foreach line [split [read $handle] \n] {
+    if {[string trim $line] eq "\[\[corner\]\]"} { set in_corner 1; continue }
+    if {$in_corner && [regexp {^name\s*=\s*"([^"]+)"} $line -> kept_name]} {
+        lappend kept $kept_name
+        set in_corner 0
+    }
+}
+close $handle
+
 # Write the configuration
 file delete -force $work
 file mkdir $work/runs $work/logs
@@ -72,6 +86,7 @@ puts $handle "# Corners of make corners, written by tools/corners.tcl"
 puts $handle "include = \"signoff/vga.toml\""
 puts $handle "name = \"vga-corners\""
 foreach name $all_corners {
+    if {$name in $kept} { continue }
     lassign $corner($name) process vdd temp passives
     puts $handle ""
     puts $handle "\[\[corner\]\]"
@@ -272,7 +287,7 @@ puts $out "These are the figures of the VGA's power and function testbenches ove
 puts $out "The power testbench runs at every corner again with bcs and with wcs passives, at VCTRL [join $controls { and }] V."
 puts $out "The function testbench runs at the [llength $typical] typical corners, then at both passive twins of the $twin_count corners with the least margin to a function row, as a fraction of its limit ([join $worst_typical {, }])."
 puts $out "The OTA core is the extracted layout with its fingers merged, and the balun, the OTA network, the combiner and the bias are schematics."
-puts $out "`make corners` writes $config, which includes signoff/vga.toml and adds the corners, and runs `$form` for each point, four at a time."
+puts $out "`make corners` writes $config, which includes signoff/vga.toml and adds the corners that it does not already keep for CI, and runs `$form` for each point, $parallel at a time."
 puts $out "A corner is named after its process, supply and temperature (tt_v108_tm40 is tt at 1.08 V and -40 C), and a suffix _bcs or _wcs sets res, cap and hbt to that corner."
 puts $out "The sweep took $minutes minutes."
 puts $out ""

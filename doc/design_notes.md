@@ -180,3 +180,24 @@ The attempts below ran as operating points of the power testbench's deck at ever
 Also tried as single what-ifs: the X bias referenced to ground instead of SR (R3 to VSS, M26 at half width), which drops the input pair to -0.05 V at ss, -40 C; M32 at the cascode's current density with a 4 kohm pull-up, which pins VCAS at VDD or, with R3 cut to 20 um, leaves X 0.05 V apart between ff and ss.
 
 Closing the row over the whole range needs less V_dsat in the stack at 85 C or a wider span for X: a full-scale current that does not rise by 37% from ss to ff at 85 C (the full-scale cell holds gm constant over process, which costs V_dsat at ff), cascodes with a lower V_GS at ss, -40 C (wider devices, which load the outputs that set the flatness), or floor-mirror devices with a higher threshold together with that cascode. Each of these takes flatness or noise margin at the CI corners and was not taken here.
+
+## Gain-step common mode over the whole operating range
+
+The corner sweep (`make corners`) puts the step rows' worst corners here: the lowest common mode 0.580 V and the swing after the down step 0.081 V at ss, 1.08 V, -40 C, bcs, the swing after the up step 0.082 V at ff, 1.32 V, 85 C, bcs, the highest common mode 0.7234 V at ff, 1.08 V, 27 C, and the settling after the down step 104.2 ns at ff, 1.2 V, 85 C, wcs (`signoff sim signoff/vga.toml function` at each, extracted core). The CI corners meet every step row.
+
+The excursion has two parts, both measured with current probes in the function testbench's deck at those corners, without the RF tone.
+
+| Part | Cause |
+|---|---|
+| Static residue | The steered tail's mirror M13:M11 (1:26.7) and the complement mirror M9:M7+M8 (1:20) have ratio errors that change with the corner. M13 works at V_DS = V(TAIL), 0.5 to 0.9 V, and M11 at V(S), about 0.22 V, so DIBL raises M13's share most at ss, -40 C, where i(M11)/ITAIL is 14.5 against 18.5 to 21 at ff. The load current then has to change by -336 uA (23%) from VCTRL 0.3 to 0.9 V at ss, -40 C and by +148 uA at ff, 1.32 V, 85 C, and the CM loop takes that residue after each step |
+| First 10 ns | In both step directions the mirror that starts from its pedestal turns on later than the other turns off, so the NMOS side briefly pulls less and the common mode first rises by 0.02 to 0.06 V. The CM loop then drives the loads the wrong way and deepens the later excursion. This part alone makes the up-step miss at ff, 1.32 V, 85 C |
+
+| Attempt | Change | Figures | Result |
+|---|---|---|---|
+| 1 | Faster pedestals in the bias cell: MF8 (tail pedestal) at L = 4 um and MF12 (complement pedestal) at L = 1 um | Swing up and down 0.035 and 0.058 V, lowest CM 0.602 V at ss, -40 C, bcs; swing up 0.054 V at ff, 1.32 V, 85 C, bcs; 0.038 and 0.014 V at ff, 1.2 V, 85 C, wcs (deck without the tone) | Not kept alone: the larger tail pedestal lowers the range at ff, 85 C, and the complement pedestal triples the sink current at maximum gain |
+| 2 | Attempt 1 with the control divider's capacitor XCVA doubled to 63 fF | Every step row met at ss, -40 C, bcs (0.034 and 0.051 V, lowest 0.609 V); range 11.34 dB at ff, 1.32 V, 85 C, bcs and settling after the down step 109.7 ns at ff, 1.2 V, 85 C, wcs (`signoff sim` function) | Not kept: it breaks the function row and the settling row |
+| 3 | MF12 at L = 1 um alone | Swing down 0.0616 V and lowest CM 0.5987 V at ss, -40 C, bcs; tt and ss_hot met, settling after the down step 91.8 and 78.5 ns (`signoff sim` function) | Not kept: both ss, -40 C rows still miss |
+
+A cascode on M13 with its gate at VINCM, which holds M13's drain near V(S), was also tried in the deck without the tone, with MC2 raised from 30 to 40 um to rebalance the complement: the ss, -40 C, bcs corner improved to 0.057 V each way and a lowest CM of 0.601 V, but the swing after the up step grew to 0.084 to 0.122 V at the three ff corners, because the complement mirror's own error still changes with the corner. Closing the step rows over the whole range needs both mirrors held at the V_DS of their outputs (M13 at V(S), M9 at V(X)) and pedestals that keep both steered branches conducting through the step. That is a change to the drawn core and was not made here.
+
+The settling after the down step at ff, 1.2 V, 85 C, wcs (104.2 ns) is a separate miss. Two checks on the full function testbench at that corner left it in place: the cascode-gate resistors R5 and R6 at half length gave 104.2 ns, and twice the follower current in M31 gave 103.7 ns, so neither the cascode gates' RC nor the input common-mode follower sets it. No attempt aimed at this row has been made.
