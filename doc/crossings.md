@@ -14,10 +14,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 16.767 | dB | ss_cold vctrl=0.9 | 16.767 | 16.767 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 4.4381 | dB | ss_cold vctrl=0.9 | 4.4381 | 4.4381 | missed on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.632 | dB | ss_cold vctrl=0.9 | -10.721 | -10.632 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.161 | dB | ss_cold vctrl=0.3 | -13.521 | -13.161 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 18.808 | dB | ss_cold vctrl=0.9 | 18.808 | 18.808 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 2.5122 | dB | ss_cold vctrl=0.9 | 2.5122 | 2.5122 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.706 | dB | ss_cold vctrl=0.3 | -10.737 | -10.706 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.502 | dB | ss_cold vctrl=0.3 | -14.256 | -13.502 | met on the schematic |
 
 ### ctrl
 
@@ -25,9 +25,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 15.671 | dB | ss_cold | 15.671 | 15.671 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.02771 | dB | ss_cold | 0.02771 | 0.02771 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 38.416 | deg | ss_cold | 38.416 | 38.416 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 15.302 | dB | ss_cold | 15.302 | 15.302 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0307 | dB | ss_cold | 0.0307 | 0.0307 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 47.153 | deg | ss_cold | 47.153 | 47.153 | met on the schematic |
 
 ### noise
 
@@ -35,7 +35,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 6.5244 | dB | ss_cold vctrl=0.9 | 6.5244 | 6.5244 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 6.2044 | dB | ss_cold vctrl=0.9 | 6.2044 | 6.2044 | met on the schematic |
 
 ### power
 
@@ -43,9 +43,9 @@ Command: `signoff sim crossings/vga.toml power --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 16.021 | mW | ss_cold vctrl=0.9 | 16.021 | 16.021 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.053282 | V | ss_cold vctrl=0.9 | 0.053282 | 0.057375 | met on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.66833 | V | ss_cold vctrl=0.9 | 0.66569 | 0.66833 | met on the schematic |
+| Supply power at maximum gain | at most 28 | 15.811 | mW | ss_cold vctrl=0.9 | 15.811 | 15.811 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.053302 | V | ss_cold vctrl=0.3 | 0.053302 | 0.058216 | met on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.66787 | V | ss_cold vctrl=0.9 | 0.6651 | 0.66787 | met on the schematic |
 
 ### ota_k
 
@@ -53,8 +53,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.3439 |  | ss_cold vctrl=0.3 | 1.3439 | 1.3439 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 25.741 | deg | ss_cold vctrl=0.3 | 25.361 | 25.741 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.3714 |  | ss_cold vctrl=0.3 | 1.3714 | 1.3714 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 22.844 | deg | ss_cold vctrl=0.3 | 21.138 | 22.844 | met on the schematic |
 
 ### loop
 
@@ -62,8 +62,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 99.658 | deg | ss_cold vctrl=0.9 | 99.658 | 119.36 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 53.741 | deg | ss_cold vctrl=0.45 | 53.741 | 59.148 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 100.58 | deg | ss_cold vctrl=0.9 | 100.58 | 121.41 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 54.707 | deg | ss_cold vctrl=0.45 | 54.707 | 60.609 | met on the schematic |
 
 ### startup
 
@@ -71,8 +71,8 @@ Command: `signoff sim crossings/vga.toml startup --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 58.122 | ns | ss_cold vctrl=0.3 | 46.62 | 58.122 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 1.4902e-05 | % | ss_cold ramp=100n vctrl=0.9 | 3.5978e-08 | 1.4902e-05 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 59.259 | ns | ss_cold vctrl=0.3 | 46.16 | 59.259 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 1.7586e-05 | % | ss_cold ramp=100n vctrl=0.9 | 3.7416e-08 | 1.7586e-05 | met on the schematic |
 
 ## ff_hot_low
 
@@ -82,10 +82,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 18.32 | dB | ff_hot_low vctrl=0.9 | 18.32 | 18.32 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 2.1239 | dB | ff_hot_low vctrl=0.9 | 2.1239 | 2.1239 | met on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.074 | dB | ff_hot_low vctrl=0.3 | -10.371 | -10.074 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.337 | dB | ff_hot_low vctrl=0.3 | -14.309 | -13.337 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 18.717 | dB | ff_hot_low vctrl=0.9 | 18.717 | 18.717 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.0965 | dB | ff_hot_low vctrl=0.9 | 1.0965 | 1.0965 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.217 | dB | ff_hot_low vctrl=0.3 | -10.887 | -10.217 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.836 | dB | ff_hot_low vctrl=0.3 | -15.073 | -13.836 | met on the schematic |
 
 ### ctrl
 
@@ -93,9 +93,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 15.005 | dB | ff_hot_low | 15.005 | 15.005 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.023 | dB | ff_hot_low | 0.023 | 0.023 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 40.933 | deg | ff_hot_low | 40.933 | 40.933 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 13.614 | dB | ff_hot_low | 13.614 | 13.614 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0179 | dB | ff_hot_low | 0.0179 | 0.0179 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 44.708 | deg | ff_hot_low | 44.708 | 44.708 | met on the schematic |
 
 ### noise
 
@@ -103,7 +103,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.1284 | dB | ff_hot_low vctrl=0.9 | 7.1284 | 7.1284 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.0233 | dB | ff_hot_low vctrl=0.9 | 7.0233 | 7.0233 | met on the schematic |
 
 ### power
 
@@ -111,9 +111,9 @@ Command: `signoff sim crossings/vga.toml power --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 21.805 | mW | ff_hot_low vctrl=0.9 | 21.805 | 21.805 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | -0.012451 | V | ff_hot_low vctrl=0.3 | -0.012451 | -0.0033088 | missed on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.67245 | V | ff_hot_low vctrl=0.3 | 0.67151 | 0.67245 | met on the schematic |
+| Supply power at maximum gain | at most 28 | 21.59 | mW | ff_hot_low vctrl=0.9 | 21.59 | 21.59 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | -0.0021408 | V | ff_hot_low vctrl=0.3 | -0.0021408 | -1.5281e-05 | missed on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.67143 | V | ff_hot_low vctrl=0.3 | 0.67061 | 0.67143 | met on the schematic |
 
 ### ota_k
 
@@ -121,8 +121,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.8157 |  | ff_hot_low vctrl=0.3 | 1.8157 | 1.8157 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 19.932 | deg | ff_hot_low vctrl=0.3 | 16.428 | 19.932 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.8245 |  | ff_hot_low vctrl=0.3 | 1.8245 | 1.8245 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 17.033 | deg | ff_hot_low vctrl=0.3 | 13.474 | 17.033 | met on the schematic |
 
 ### loop
 
@@ -130,8 +130,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 101.37 | deg | ff_hot_low vctrl=0.9 | 101.37 | 135.12 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 75.638 | deg | ff_hot_low vctrl=0.3 | 75.638 | 83.459 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 102.28 | deg | ff_hot_low vctrl=0.9 | 102.28 | 136.02 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 78.931 | deg | ff_hot_low vctrl=0.3 | 78.931 | 88.618 | met on the schematic |
 
 ### startup
 
@@ -139,8 +139,8 @@ Command: `signoff sim crossings/vga.toml startup --corner ff_hot_low --samples 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 154.17 | ns | ff_hot_low vctrl=0.3 | 150.55 | 154.17 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 1.0537e-07 | % | ff_hot_low ramp=100n vctrl=0.3 | 1.3195e-08 | 1.0537e-07 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 155.18 | ns | ff_hot_low vctrl=0.3 | 151.34 | 155.18 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 2.1838e-07 | % | ff_hot_low ramp=100n vctrl=0.3 | 6.2935e-08 | 2.1838e-07 | met on the schematic |
 
 ## ss_bcs_hot
 
@@ -150,10 +150,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 16.614 | dB | ss_bcs_hot vctrl=0.9 | 16.614 | 16.614 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 2.3907 | dB | ss_bcs_hot vctrl=0.9 | 2.3907 | 2.3907 | met on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.308 | dB | ss_bcs_hot vctrl=0.3 | -10.502 | -10.308 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.509 | dB | ss_bcs_hot vctrl=0.3 | -14.247 | -13.509 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 17.154 | dB | ss_bcs_hot vctrl=0.9 | 17.154 | 17.154 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.3622 | dB | ss_bcs_hot vctrl=0.9 | 1.3622 | 1.3622 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.416 | dB | ss_bcs_hot vctrl=0.3 | -10.961 | -10.416 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.66 | dB | ss_bcs_hot vctrl=0.3 | -14.707 | -13.66 | met on the schematic |
 
 ### ctrl
 
@@ -161,9 +161,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 16.171 | dB | ss_bcs_hot | 16.171 | 16.171 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0492 | dB | ss_bcs_hot | 0.0492 | 0.0492 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 46.276 | deg | ss_bcs_hot | 46.276 | 46.276 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 15.143 | dB | ss_bcs_hot | 15.143 | 15.143 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0435 | dB | ss_bcs_hot | 0.0435 | 0.0435 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 51.341 | deg | ss_bcs_hot | 51.341 | 51.341 | met on the schematic |
 
 ### noise
 
@@ -171,7 +171,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.6901 | dB | ss_bcs_hot vctrl=0.9 | 7.6901 | 7.6901 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.5688 | dB | ss_bcs_hot vctrl=0.9 | 7.5688 | 7.5688 | met on the schematic |
 
 ### power
 
@@ -179,9 +179,9 @@ Command: `signoff sim crossings/vga.toml power --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 19.389 | mW | ss_bcs_hot vctrl=0.9 | 19.389 | 19.389 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.052146 | V | ss_bcs_hot vctrl=0.9 | 0.052146 | 0.056215 | met on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.6614 | V | ss_bcs_hot vctrl=0.9 | 0.6598 | 0.6614 | met on the schematic |
+| Supply power at maximum gain | at most 28 | 19.163 | mW | ss_bcs_hot vctrl=0.9 | 19.163 | 19.163 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.040578 | V | ss_bcs_hot vctrl=0.9 | 0.040578 | 0.052576 | missed on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.65879 | V | ss_bcs_hot vctrl=0.3 | 0.65879 | 0.66067 | met on the schematic |
 
 ### ota_k
 
@@ -189,8 +189,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.449 |  | ss_bcs_hot vctrl=0.3 | 1.449 | 1.449 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 21.773 | deg | ss_bcs_hot vctrl=0.3 | 18.96 | 21.773 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.4583 |  | ss_bcs_hot vctrl=0.3 | 1.4583 | 1.4583 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 18.979 | deg | ss_bcs_hot vctrl=0.3 | 15.81 | 18.979 | met on the schematic |
 
 ### loop
 
@@ -198,8 +198,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 103.05 | deg | ss_bcs_hot vctrl=0.9 | 103.05 | 134.55 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 75.463 | deg | ss_bcs_hot vctrl=0.3 | 75.463 | 80.795 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 104.78 | deg | ss_bcs_hot vctrl=0.9 | 104.78 | 135.02 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 77.784 | deg | ss_bcs_hot vctrl=0.3 | 77.784 | 85.422 | met on the schematic |
 
 ### startup
 
@@ -207,8 +207,8 @@ Command: `signoff sim crossings/vga.toml startup --corner ss_bcs_hot --samples 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 93.857 | ns | ss_bcs_hot vctrl=0.9 | 82.2 | 93.857 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 5.3077e-08 | % | ss_bcs_hot ramp=100n vctrl=0.3 | 1.9717e-08 | 5.3077e-08 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 94.19 | ns | ss_bcs_hot vctrl=0.9 | 83.163 | 94.19 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 6.3085e-08 | % | ss_bcs_hot ramp=20u vctrl=0.9 | 3.208e-09 | 6.3085e-08 | met on the schematic |
 
 ## ff_wcs_cold
 
@@ -218,10 +218,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ff_wcs_cold --samples 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 22.263 | dB | ff_wcs_cold vctrl=0.9 | 22.263 | 22.263 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 3.1775 | dB | ff_wcs_cold vctrl=0.9 | 3.1775 | 3.1775 | missed on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.556 | dB | ff_wcs_cold vctrl=0.9 | -10.62 | -10.556 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -12.857 | dB | ff_wcs_cold vctrl=0.3 | -13.871 | -12.857 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 23.655 | dB | ff_wcs_cold vctrl=0.9 | 23.655 | 23.655 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.6637 | dB | ff_wcs_cold vctrl=0.9 | 1.6637 | 1.6637 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.626 | dB | ff_wcs_cold vctrl=0.3 | -10.866 | -10.626 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.566 | dB | ff_wcs_cold vctrl=0.3 | -15.014 | -13.566 | met on the schematic |
 
 ### ctrl
 
@@ -229,9 +229,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 17.893 | dB | ff_wcs_cold | 17.893 | 17.893 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.038 | dB | ff_wcs_cold | 0.038 | 0.038 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 41.651 | deg | ff_wcs_cold | 41.651 | 41.651 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 16.664 | dB | ff_wcs_cold | 16.664 | 16.664 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0264 | dB | ff_wcs_cold | 0.0264 | 0.0264 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 52.577 | deg | ff_wcs_cold | 52.577 | 52.577 | met on the schematic |
 
 ### noise
 
@@ -239,7 +239,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 5.3244 | dB | ff_wcs_cold vctrl=0.9 | 5.3244 | 5.3244 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 5.1384 | dB | ff_wcs_cold vctrl=0.9 | 5.1384 | 5.1384 | met on the schematic |
 
 ### power
 
@@ -247,9 +247,9 @@ Command: `signoff sim crossings/vga.toml power --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 25.052 | mW | ff_wcs_cold vctrl=0.9 | 25.052 | 25.052 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.080808 | V | ff_wcs_cold vctrl=0.3 | 0.080808 | 0.1016 | met on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.8447 | V | ff_wcs_cold vctrl=0.9 | 0.84381 | 0.8447 | missed on the schematic |
+| Supply power at maximum gain | at most 28 | 24.793 | mW | ff_wcs_cold vctrl=0.9 | 24.793 | 24.793 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.089923 | V | ff_wcs_cold vctrl=0.9 | 0.089923 | 0.098301 | met on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.84407 | V | ff_wcs_cold vctrl=0.9 | 0.84307 | 0.84407 | missed on the schematic |
 
 ### ota_k
 
@@ -257,8 +257,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.6226 |  | ff_wcs_cold vctrl=0.3 | 1.6226 | 1.6226 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 22.057 | deg | ff_wcs_cold vctrl=0.3 | 19.333 | 22.057 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.6315 |  | ff_wcs_cold vctrl=0.3 | 1.6315 | 1.6315 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 19.413 | deg | ff_wcs_cold vctrl=0.3 | 15.85 | 19.413 | met on the schematic |
 
 ### loop
 
@@ -266,8 +266,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 85.387 | deg | ff_wcs_cold vctrl=0.9 | 85.387 | 119.6 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 48.736 | deg | ff_wcs_cold vctrl=0.45 | 48.736 | 57.314 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 84.388 | deg | ff_wcs_cold vctrl=0.9 | 84.388 | 122.21 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 50.834 | deg | ff_wcs_cold vctrl=0.45 | 50.834 | 59.591 | met on the schematic |
 
 ### startup
 
@@ -275,5 +275,5 @@ Command: `signoff sim crossings/vga.toml startup --corner ff_wcs_cold --samples 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 101.73 | ns | ff_wcs_cold vctrl=0.9 | 36.276 | 101.73 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 3.4578e-06 | % | ff_wcs_cold ramp=100n vctrl=0.9 | 1.8141e-07 | 3.4578e-06 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 100.22 | ns | ff_wcs_cold vctrl=0.9 | 82.964 | 100.22 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 3.3707e-06 | % | ff_wcs_cold ramp=100n vctrl=0.9 | 1.2826e-07 | 3.3707e-06 | met on the schematic |

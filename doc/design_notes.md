@@ -173,7 +173,7 @@ The attempts below ran as operating points of the power testbench's deck at ever
 
 | Attempt | Change | Operating points missed (of 270) and worst | Result |
 |---|---|---|---|
-| 1 | M28 and M30 at L = 0.13 um, M28 64 um and M31 32 um so that both level shifters run at about 0.05 A/m, M29 at 1 um (about 3 uA) | 92, worst -0.006 V (M25 at ff, 1.08 V, 85 C, wcs, VCTRL 0.3 V). M29 holds 0.052 V or more everywhere. At fs, 1.08 V, 85 C, wcs the row reads 0.008 V against -0.054 V before (`signoff sim build/corners/vga-corners.toml power --corner fs_v108_t85_wcs`, the configuration that `make corners` writes) | Kept. The CI corners keep their figures (0.0506 V worst at ss_hot, `signoff sim signoff/vga.toml power`). NF at ss_hot moves from 7.460 to 7.475 dB and power at tt from 22.05 to 21.90 mW |
+| 1 | M28 and M30 at L = 0.13 um, M28 64 um and M31 32 um so that both level shifters run at about 0.05 A/m, M29 at 1 um (about 3 uA) | 92, worst -0.006 V (M25 at ff, 1.08 V, 85 C, wcs, VCTRL 0.3 V). M29 holds 0.052 V or more everywhere. At fs, 1.08 V, 85 C, wcs the row reads 0.008 V against -0.054 V before (`signoff sim build/corners/vga-corners.toml power --corner fs_v108_t85_wcs`, the configuration that `make corners` writes) | Kept. The CI corners keep their figures (0.0506 V worst at ss_hot, `signoff sim signoff/vga.toml power`). NF at ss_hot moves from 7.460 to 7.475 dB and power at tt from 22.05 to 21.90 mW. The new offset of VINCM against VR lowers S by 0.01 to 0.02 V, so the crossing ss, 1.08 V, 85 C, bcs falls from 0.052 to 0.041 V (M10, `make crossings`); a wider M31 moves that miss to the input pair and costs 0.018 V at ss, -40 C, bcs |
 | 2 | Attempt 1 with the X bias moved toward the centre of its span: M43 8 um, M33 32 um, R3 63.4 um, and M26 160 um to lift SR | 93, worst -0.004 V (M25). The cascodes hold 0.049 V or more everywhere, but the input pair falls to 0.027 V at ss, 1.08 V, 85 C, bcs and the floor diodes stay under 0.01 V | Not kept. It moves the misses from the cascodes to the input pair |
 | 3 | Attempt 2 with a third of the full-scale cell's resistor RH in rsil (+3100 ppm/K), for 6% less full-scale current at 85 C | 94, worst -0.004 V (M25) | Not kept. The current at 85 C falls but X's placement, not the V_dsat sum, sets the cascode margin, and the floor diodes do not depend on it |
 
