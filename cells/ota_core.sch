@@ -81,14 +81,16 @@ back out of SR} -610 645 0 0 0.2 0.2 {}
 T {matches M20} -370 662 0 0 0.2 0.2 {}
 T {SR within 10 mV of TAILF at tt,
 so M10 sees about the V_DS of M12} -160 775 0 0 0.2 0.2 {}
-T {level shift at the follower's density,
-L 0.13 um and 0.05 A/m for a low V_SG,
-so VG clears M29's V_dsat at 85 C} 25 395 0 1 0.2 0.2 {}
-T {M28 current, about 3 uA: 1 um keeps
-M29's V_dsat low} 110 645 0 0 0.2 0.2 {}
+T {level shift at L 0.13 um and 0.05 A/m,
+for a low V_SG, so VG clears M29's
+V_dsat at 85 C} 25 395 0 1 0.2 0.2 {}
+T {M28 current, 5.6 to 6.2 uA at tt; at 3 uA
+ss, -40 C needs ngspice's transient fallback} 110 645 0 0 0.2 0.2 {}
 T {follower drives the network's
 gate-bias resistors} 320 650 0 0 0.2 0.2 {}
-T {follower bias, about 16 uA, M30 at M28's density} 310 202 0 0 0.2 0.2 {}
+T {follower bias, about 24 uA; M30 at about
+twice M28's density balances S between
+ss, -40 C and ss, 85 C} 310 202 0 0 0.2 0.2 {}
 T {CM amplifier} 620 55 0 0 0.4 0.4 {}
 T {62 uA tail at tt, CM loop margin 60 deg or more} 1040 212 0 0 0.2 0.2 {}
 T {sense input, L 0.5 um for matching} 810 310 0 1 0.2 0.2 {}
@@ -412,10 +414,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -640 720 0 0 {name=M24 l=0.5u w=40u ng=4 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 720 0 0 {name=M25 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 720 0 0 {name=M26 l=2u w=220u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 260 0 1 {name=M27 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 460 0 0 {name=M28 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 720 0 0 {name=M29 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 460 0 0 {name=M28 l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 720 0 0 {name=M29 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 600 0 0 {name=M30 l=0.13u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 260 0 0 {name=M31 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 260 0 0 {name=M31 l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 3080 -720 0 0 {name=R2 w=0.5e-6 l=15e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -480 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -720 0 0 {name=M33 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -400,9 +400,9 @@ now covers it.
      - 3.66 dB at 0.3 V, ss_cold; listed in the design notes
    * - 6
      - Headroom and the step's common mode missed at corners outside CI's four
-     - The corner sweep (`make corners`, doc/corners.md)
-     - signoff/pending (range_headroom, range_step_cm)
-     - open: the worst corners are not CI corners yet
+     - The corner sweep (`make corners`, doc/corners.md); the input common-mode replica's level shift at a twelfth of its density, which clears M29; five worst corners kept as CI corners
+     - ota_headroom and the step rows at ff_v108_t85_wcs, ss_v108_tm40_bcs, ff_v108_t27, ff_v120_t85_wcs and ff_v132_t85_bcs
+     - open: ota_headroom and five step rows miss at those corners and stand in signoff/pending with three attempts each in the design notes (step_settle_down has none aimed at it)
    * - 7
      - Gain range in mismatch near its limit at ss_cold
      - Mismatch rows at ss_cold

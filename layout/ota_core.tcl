@@ -145,7 +145,7 @@ row replica_n [list [list mos $m26] [list mos $m26] [list mos {M41 n 10 2 2 TAIL
 
 # NMOS mirrors: ICM reference, PB sink, follower bias, CM amplifier mirror
 row mirror_n [list [list mos {M15 n 2 0.5 8 ICM VSS ICM}] [list mos {M16 n 2 0.5 6 ICM VSS PB}] \
-        [list mos {M29 n 1 0.5 1 ICM VSS VG}] [list mos {M37 n 4 1 2 DA VSS DA}] \
+        [list mos {M29 n 2 0.5 1 ICM VSS VG}] [list mos {M37 n 4 1 2 DA VSS DA}] \
         [list mos {M38 n 4 1 2 DA VSS LOAD}]] \
     {{VSS 0.6} {ICM 0.4} {PB 0.4} {VG 0.4} {DA 0.4} {LOAD 0.4}}
 
@@ -192,13 +192,13 @@ row cm_amp [list [list mos $m34] [list mos $dummy_p5] [list mos $m35] [list mos 
 
 # Input common-mode follower M30 and its source M31
 set m30 {M30 p 4 0.13 32 VG VINCM VSS}
-set m31 {M31 p 4 0.5 4 PB VDD VINCM}
+set m31 {M31 p 4 0.5 6 PB VDD VINCM}
 row follower [list [list mos $m31] [list mos $m30] [list mos $m30] [list mos $m31]] \
     {{VDD 0.6} {PB 0.4} {VINCM 0.4} {VG 0.4} {VSS 0.6}}
 
 # PMOS references
 row reference_p [list [list mos {M17 p 4 0.5 24 PB VDD PB}] [list mos {M33 p 4 0.5 4 PB VDD XT}] \
-        [list mos {M27 p 4 0.5 4 PB VDD VR}] [list mos {M28 p 4 0.13 16 VG VR VG}] \
+        [list mos {M27 p 4 0.5 4 PB VDD VR}] [list mos {M28 p 4 0.13 32 VG VR VG}] \
         [list mos {M40 p 2 0.26 2 VSS VDD CZ}] [list mos {M18 p 1 0.5 2 PB VDD ICAS}]] \
     {{VDD 0.6} {PB 0.4} {XT 0.4} {VR 0.4} {VG 0.4} {CZ 0.4} {VSS 0.4} {ICAS 0.4}}
 

@@ -167,14 +167,14 @@ Closing the row needs less current from the bias cell at ff and 85 C, where its 
 | M3, M4 | 1.08 V at 27 and 85 C, ff, fs and tt | X sits at VCAS - V_GS(M3), and VCAS follows XT + V_GS(M32). X rises from 0.40 V at ss, -40 C to 0.47 V at ff, 85 C, while the span that the input pair and cascode leave for it falls to [0.411, 0.413] V at ff, 85 C, VCTRL 0.9 V |
 | M12, M24, M25, M26 | 85 C, ff, fs and tt, every supply | The L = 2 um floor diode and the SR replica run at V_GS 0.15 to 0.17 V, and PSP gives these moderately inverted devices a V_dsat of 0.13 to 0.14 V at 85 C. Raising S or SR to clear them takes the same voltage from the input pair at ss, -40 C |
 
-The signal stack itself fits at every 1.08 V corner. With X placed at the centre of its span, the input pair and cascode would each keep 0.051 V or more at every corner, but that span is only 0.002 to 0.012 V wide at 85 C and VCTRL 0.9 V for ff, fs and tt with bcs and typical passives. No bias of X that follows process and temperature the way VCAS does can stay inside it. At ss, -40 C, VCAS reaches VDD and X cannot rise further, so the input pair holds 0.044 V at bcs passives whatever X's bias.
+The signal stack itself fits at every 1.08 V corner. With X placed at the centre of its span, the input pair and cascode would each keep 0.051 V or more at every corner, but that span is only 0.002 to 0.012 V wide at 85 C and VCTRL 0.9 V for ff, fs and tt with bcs and typical passives. No bias of X that follows process and temperature the way VCAS does can stay inside it. At ss, -40 C, VCAS reaches VDD and X cannot rise further, so the input pair holds 0.045 V at bcs passives whatever X's bias.
 
 The attempts below ran as operating points of the power testbench's deck at every corner, with the extracted core's netlist edited as listed. Attempt 1 was then built into the schematic and layout and rerun with `signoff sim` at the corners named in its row.
 
 | Attempt | Change | Operating points missed (of 270) and worst | Result |
 |---|---|---|---|
-| 1 | M28 and M30 at L = 0.13 um, M28 64 um and M31 32 um so that both level shifters run at about 0.05 A/m, M29 at 1 um (about 3 uA) | 92, worst -0.006 V (M25 at ff, 1.08 V, 85 C, wcs, VCTRL 0.3 V). M29 holds 0.052 V or more everywhere. At fs, 1.08 V, 85 C, wcs the row reads 0.008 V against -0.054 V before (`signoff sim build/corners/vga-corners.toml power --corner fs_v108_t85_wcs`, the configuration that `make corners` writes) | Kept. The CI corners keep their figures (0.0506 V worst at ss_hot, `signoff sim signoff/vga.toml power`). NF at ss_hot moves from 7.460 to 7.475 dB and power at tt from 22.05 to 21.90 mW. The new offset of VINCM against VR lowers S by 0.01 to 0.02 V, so the crossing ss, 1.08 V, 85 C, bcs falls from 0.052 to 0.041 V (M10, `make crossings`); a wider M31 moves that miss to the input pair and costs 0.018 V at ss, -40 C, bcs |
-| 2 | Attempt 1 with the X bias moved toward the centre of its span: M43 8 um, M33 32 um, R3 63.4 um, and M26 160 um to lift SR | 93, worst -0.004 V (M25). The cascodes hold 0.049 V or more everywhere, but the input pair falls to 0.027 V at ss, 1.08 V, 85 C, bcs and the floor diodes stay under 0.01 V | Not kept. It moves the misses from the cascodes to the input pair |
+| 1 | M28 and M30 at L = 0.13 um, M28 128 um so that it runs at about 0.05 A/m with M29's 6 uA, M31 48 um so that M30 runs at about twice that density (doc/attempts/headroom_1.md) | 88, worst -0.009 V (M25 at ff, 1.08 V, 85 C, wcs, VCTRL 0.3 V). M29 holds 0.024 V or more against -0.066 V before | Kept. The CI corners of the specification hold 0.0517 V or more (ss_hot, `signoff sim signoff/vga.toml power`). A first version with M29 at 1 um held M29 at 0.052 V everywhere but needed ngspice's transient fallback for the operating point at ss, -40 C and lowered S at ss, 85 C, so the crossing ss, 1.08 V, 85 C, bcs fell from 0.052 to 0.041 V |
+| 2 | The first version of attempt 1 with the X bias moved toward the centre of its span: M43 8 um, M33 32 um, R3 63.4 um, and M26 160 um to lift SR | 93, worst -0.004 V (M25). The cascodes hold 0.049 V or more everywhere, but the input pair falls to 0.027 V at ss, 1.08 V, 85 C, bcs and the floor diodes stay under 0.01 V | Not kept. It moves the misses from the cascodes to the input pair |
 | 3 | Attempt 2 with a third of the full-scale cell's resistor RH in rsil (+3100 ppm/K), for 6% less full-scale current at 85 C | 94, worst -0.004 V (M25) | Not kept. The current at 85 C falls but X's placement, not the V_dsat sum, sets the cascode margin, and the floor diodes do not depend on it |
 
 Also tried as single what-ifs: the X bias referenced to ground instead of SR (R3 to VSS, M26 at half width), which drops the input pair to -0.05 V at ss, -40 C; M32 at the cascode's current density with a 4 kohm pull-up, which pins VCAS at VDD or, with R3 cut to 20 um, leaves X 0.05 V apart between ff and ss.
