@@ -377,7 +377,7 @@ now covers it.
      - S21 fell 8.0 dB from 1 to 2.5 GHz, 7.05 dB of it in the OTA stage, whose pole sat near 0.6 GHz (flatness 4.44 dB)
      - Zf 10% shorter with more full-scale and floor current, lighter combiner input, abutted blocks, half the neutralization (design notes, Bandwidth at maximum gain)
      - flatness at every CI corner; benches/tau.sp
-     - met, 2.50 dB worst at ss_cold
+     - met, 2.51 dB worst at ss_cold (CI run on 49efe87)
    * - 2
      - The OTA outputs carried 55 and 47 fF of combiner input and 30 fF of estimated wire loads
      - Combiner M1 and M4 narrower, wire loads 10 fF a side with the blocks abutting

@@ -535,6 +535,7 @@ set vga_spec [file join $run_dir vga spec]
 set script ""
 set gain_plot {}
 set phase_plot {}
+set range_corners 0
 foreach corner_entry [dict get $vga corners] {
     set corner [dict get $corner_entry name]
     set rows [read_table [file join $vga_spec ctrl $corner ctrl_table.txt] {vctrl_v gain_db phase_deg} -least 2]
@@ -557,9 +558,16 @@ foreach corner_entry [dict get $vga corners] {
         lappend unwrapped [list [lindex $row 0] [lindex $row 1] $phase]
     }
     append script [data_block $corner $unwrapped]
-    set color [dict get $colors $corner]
-    lappend gain_plot "\$$corner using 1:2 with linespoints pt 7 ps 0.4 lw 2 lc rgb '$color' title '$corner'"
-    lappend phase_plot "\$$corner using 1:3 with linespoints pt 7 ps 0.4 lw 2 lc rgb '$color' notitle"
+    # Draw the corners kept from the range sweep thin and grey, under one title
+    if {[dict exists $colors $corner]} {
+        set style "pt 7 ps 0.4 lw 2 lc rgb '[dict get $colors $corner]'"
+        set title "title '$corner'"
+    } else {
+        set style "pt 7 ps 0.2 lw 1 lc rgb '#9a9a9a'"
+        set title [expr {[incr range_corners] == 1 ? "title 'range corners'" : "notitle"}]
+    }
+    lappend gain_plot "\$$corner using 1:2 with linespoints $style $title"
+    lappend phase_plot "\$$corner using 1:3 with linespoints $style notitle"
 }
 append script "set multiplot layout 2,1\nset lmargin 10\nset tmargin 1\nset key bottom right\nset xrange \[0.3:0.9\]\n"
 append script "set ylabel 'Gain at 2 GHz (dB)'\nset format x ''\n"
@@ -734,9 +742,11 @@ line "Every testbench drives the RF pins from 50 ohm with 100 fF of estimated pa
 line
 line "## Operating range"
 line
-line "The VGA works from a 1.08 to 1.32 V supply over -40 to 85 C. It is signed off at the four corners below,\
+line "The VGA works from a 1.08 to 1.32 V supply over -40 to 85 C. It is signed off at the [llength [dict get $vga corners]] corners below,\
     which combine the process corner of the sg13_lv devices with the supply, the temperature and the corner of the\
-    resistors and capacitors. The mismatch rows take 20 samples with fixed seeds at tt."
+    resistors and capacitors. The first four are the specification's, and the others are the worst corners of the\
+    whole range for the headroom and gain-step rows (doc/corners.md). The mismatch rows take 20 samples with fixed\
+    seeds at tt, and the project's mismatch rows at ss_cold."
 line
 line "| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors (PDK corner) |"
 line "|---|---|---|---|---|"

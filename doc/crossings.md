@@ -14,10 +14,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 18.808 | dB | ss_cold vctrl=0.9 | 18.808 | 18.808 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 2.5122 | dB | ss_cold vctrl=0.9 | 2.5122 | 2.5122 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 18.806 | dB | ss_cold vctrl=0.9 | 18.806 | 18.806 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 2.5125 | dB | ss_cold vctrl=0.9 | 2.5125 | 2.5125 | met on the schematic |
 | Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.706 | dB | ss_cold vctrl=0.3 | -10.737 | -10.706 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.502 | dB | ss_cold vctrl=0.3 | -14.256 | -13.502 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.501 | dB | ss_cold vctrl=0.3 | -14.256 | -13.501 | met on the schematic |
 
 ### ctrl
 
@@ -25,9 +25,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 15.302 | dB | ss_cold | 15.302 | 15.302 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0307 | dB | ss_cold | 0.0307 | 0.0307 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 47.153 | deg | ss_cold | 47.153 | 47.153 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 15.384 | dB | ss_cold | 15.384 | 15.384 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.03069 | dB | ss_cold | 0.03069 | 0.03069 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 47.612 | deg | ss_cold | 47.612 | 47.612 | met on the schematic |
 
 ### noise
 
@@ -35,7 +35,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 6.2044 | dB | ss_cold vctrl=0.9 | 6.2044 | 6.2044 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 6.2052 | dB | ss_cold vctrl=0.9 | 6.2052 | 6.2052 | met on the schematic |
 
 ### power
 
@@ -43,9 +43,9 @@ Command: `signoff sim crossings/vga.toml power --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 15.811 | mW | ss_cold vctrl=0.9 | 15.811 | 15.811 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.053302 | V | ss_cold vctrl=0.3 | 0.053302 | 0.058216 | met on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.66787 | V | ss_cold vctrl=0.9 | 0.6651 | 0.66787 | met on the schematic |
+| Supply power at maximum gain | at most 28 | 15.818 | mW | ss_cold vctrl=0.9 | 15.818 | 15.818 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.058041 | V | ss_cold vctrl=0.9 | 0.058041 | 0.061153 | met on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.66787 | V | ss_cold vctrl=0.9 | 0.66511 | 0.66787 | met on the schematic |
 
 ### ota_k
 
@@ -53,8 +53,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.3714 |  | ss_cold vctrl=0.3 | 1.3714 | 1.3714 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 22.844 | deg | ss_cold vctrl=0.3 | 21.138 | 22.844 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.3627 |  | ss_cold vctrl=0.3 | 1.3627 | 1.3627 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 22.869 | deg | ss_cold vctrl=0.3 | 21.142 | 22.869 | met on the schematic |
 
 ### loop
 
@@ -62,8 +62,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 100.58 | deg | ss_cold vctrl=0.9 | 100.58 | 121.41 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 54.707 | deg | ss_cold vctrl=0.45 | 54.707 | 60.609 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 100.59 | deg | ss_cold vctrl=0.9 | 100.59 | 121.45 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 54.804 | deg | ss_cold vctrl=0.45 | 54.804 | 60.661 | met on the schematic |
 
 ### startup
 
@@ -71,8 +71,8 @@ Command: `signoff sim crossings/vga.toml startup --corner ss_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 59.259 | ns | ss_cold vctrl=0.3 | 46.16 | 59.259 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 1.7586e-05 | % | ss_cold ramp=100n vctrl=0.9 | 3.7416e-08 | 1.7586e-05 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 59.257 | ns | ss_cold vctrl=0.3 | 46.156 | 59.257 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 1.4381e-05 | % | ss_cold ramp=100n vctrl=0.9 | 3.2797e-08 | 1.4381e-05 | met on the schematic |
 
 ## ff_hot_low
 
@@ -82,10 +82,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 18.717 | dB | ff_hot_low vctrl=0.9 | 18.717 | 18.717 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.0965 | dB | ff_hot_low vctrl=0.9 | 1.0965 | 1.0965 | met on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.217 | dB | ff_hot_low vctrl=0.3 | -10.887 | -10.217 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.836 | dB | ff_hot_low vctrl=0.3 | -15.073 | -13.836 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 18.727 | dB | ff_hot_low vctrl=0.9 | 18.727 | 18.727 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.0888 | dB | ff_hot_low vctrl=0.9 | 1.0888 | 1.0888 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.217 | dB | ff_hot_low vctrl=0.3 | -10.89 | -10.217 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.837 | dB | ff_hot_low vctrl=0.3 | -15.079 | -13.837 | met on the schematic |
 
 ### ctrl
 
@@ -93,9 +93,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 13.614 | dB | ff_hot_low | 13.614 | 13.614 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0179 | dB | ff_hot_low | 0.0179 | 0.0179 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 44.708 | deg | ff_hot_low | 44.708 | 44.708 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 13.628 | dB | ff_hot_low | 13.628 | 13.628 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0177 | dB | ff_hot_low | 0.0177 | 0.0177 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 44.924 | deg | ff_hot_low | 44.924 | 44.924 | met on the schematic |
 
 ### noise
 
@@ -103,7 +103,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.0233 | dB | ff_hot_low vctrl=0.9 | 7.0233 | 7.0233 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.0168 | dB | ff_hot_low vctrl=0.9 | 7.0168 | 7.0168 | met on the schematic |
 
 ### power
 
@@ -111,9 +111,9 @@ Command: `signoff sim crossings/vga.toml power --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 21.59 | mW | ff_hot_low vctrl=0.9 | 21.59 | 21.59 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | -0.0021408 | V | ff_hot_low vctrl=0.3 | -0.0021408 | -1.5281e-05 | missed on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.67143 | V | ff_hot_low vctrl=0.3 | 0.67061 | 0.67143 | met on the schematic |
+| Supply power at maximum gain | at most 28 | 21.61 | mW | ff_hot_low vctrl=0.9 | 21.61 | 21.61 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | -0.005064 | V | ff_hot_low vctrl=0.3 | -0.005064 | 0.0011055 | missed on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.67144 | V | ff_hot_low vctrl=0.3 | 0.67049 | 0.67144 | met on the schematic |
 
 ### ota_k
 
@@ -121,8 +121,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.8245 |  | ff_hot_low vctrl=0.3 | 1.8245 | 1.8245 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 17.033 | deg | ff_hot_low vctrl=0.3 | 13.474 | 17.033 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.8228 |  | ff_hot_low vctrl=0.3 | 1.8228 | 1.8228 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 17.038 | deg | ff_hot_low vctrl=0.3 | 13.431 | 17.038 | met on the schematic |
 
 ### loop
 
@@ -130,8 +130,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ff_hot_low --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 102.28 | deg | ff_hot_low vctrl=0.9 | 102.28 | 136.02 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 78.931 | deg | ff_hot_low vctrl=0.3 | 78.931 | 88.618 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 102.3 | deg | ff_hot_low vctrl=0.9 | 102.3 | 136.02 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 78.906 | deg | ff_hot_low vctrl=0.3 | 78.906 | 88.03 | met on the schematic |
 
 ### startup
 
@@ -139,8 +139,8 @@ Command: `signoff sim crossings/vga.toml startup --corner ff_hot_low --samples 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 155.18 | ns | ff_hot_low vctrl=0.3 | 151.34 | 155.18 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 2.1838e-07 | % | ff_hot_low ramp=100n vctrl=0.3 | 6.2935e-08 | 2.1838e-07 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 155.23 | ns | ff_hot_low vctrl=0.3 | 151.3 | 155.23 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 1.8562e-07 | % | ff_hot_low ramp=100n vctrl=0.3 | 3.0709e-08 | 1.8562e-07 | met on the schematic |
 
 ## ss_bcs_hot
 
@@ -150,10 +150,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 17.154 | dB | ss_bcs_hot vctrl=0.9 | 17.154 | 17.154 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.3622 | dB | ss_bcs_hot vctrl=0.9 | 1.3622 | 1.3622 | met on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.416 | dB | ss_bcs_hot vctrl=0.3 | -10.961 | -10.416 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.66 | dB | ss_bcs_hot vctrl=0.3 | -14.707 | -13.66 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 17.166 | dB | ss_bcs_hot vctrl=0.9 | 17.166 | 17.166 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.3552 | dB | ss_bcs_hot vctrl=0.9 | 1.3552 | 1.3552 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.416 | dB | ss_bcs_hot vctrl=0.3 | -10.963 | -10.416 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.66 | dB | ss_bcs_hot vctrl=0.3 | -14.715 | -13.66 | met on the schematic |
 
 ### ctrl
 
@@ -161,9 +161,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 15.143 | dB | ss_bcs_hot | 15.143 | 15.143 | met on the schematic |
-| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0435 | dB | ss_bcs_hot | 0.0435 | 0.0435 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 51.341 | deg | ss_bcs_hot | 51.341 | 51.341 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 15.181 | dB | ss_bcs_hot | 15.181 | 15.181 | met on the schematic |
+| Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0432 | dB | ss_bcs_hot | 0.0432 | 0.0432 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 51.69 | deg | ss_bcs_hot | 51.69 | 51.69 | met on the schematic |
 
 ### noise
 
@@ -171,7 +171,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.5688 | dB | ss_bcs_hot vctrl=0.9 | 7.5688 | 7.5688 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 7.5626 | dB | ss_bcs_hot vctrl=0.9 | 7.5626 | 7.5626 | met on the schematic |
 
 ### power
 
@@ -179,9 +179,9 @@ Command: `signoff sim crossings/vga.toml power --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 19.163 | mW | ss_bcs_hot vctrl=0.9 | 19.163 | 19.163 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.040578 | V | ss_bcs_hot vctrl=0.9 | 0.040578 | 0.052576 | missed on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.65879 | V | ss_bcs_hot vctrl=0.3 | 0.65879 | 0.66067 | met on the schematic |
+| Supply power at maximum gain | at most 28 | 19.181 | mW | ss_bcs_hot vctrl=0.9 | 19.181 | 19.181 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.046263 | V | ss_bcs_hot vctrl=0.9 | 0.046263 | 0.052654 | missed on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.6588 | V | ss_bcs_hot vctrl=0.3 | 0.6588 | 0.66055 | met on the schematic |
 
 ### ota_k
 
@@ -189,8 +189,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.4583 |  | ss_bcs_hot vctrl=0.3 | 1.4583 | 1.4583 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 18.979 | deg | ss_bcs_hot vctrl=0.3 | 15.81 | 18.979 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.4553 |  | ss_bcs_hot vctrl=0.3 | 1.4553 | 1.4553 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 18.99 | deg | ss_bcs_hot vctrl=0.3 | 15.748 | 18.99 | met on the schematic |
 
 ### loop
 
@@ -198,8 +198,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ss_bcs_hot --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 104.78 | deg | ss_bcs_hot vctrl=0.9 | 104.78 | 135.02 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 77.784 | deg | ss_bcs_hot vctrl=0.3 | 77.784 | 85.422 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 104.8 | deg | ss_bcs_hot vctrl=0.9 | 104.8 | 135.06 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 77.852 | deg | ss_bcs_hot vctrl=0.3 | 77.852 | 84.935 | met on the schematic |
 
 ### startup
 
@@ -207,8 +207,8 @@ Command: `signoff sim crossings/vga.toml startup --corner ss_bcs_hot --samples 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 94.19 | ns | ss_bcs_hot vctrl=0.9 | 83.163 | 94.19 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 6.3085e-08 | % | ss_bcs_hot ramp=20u vctrl=0.9 | 3.208e-09 | 6.3085e-08 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 94.15 | ns | ss_bcs_hot vctrl=0.9 | 83.176 | 94.15 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 5.5012e-08 | % | ss_bcs_hot ramp=100n vctrl=0.3 | 2.9026e-09 | 5.5012e-08 | met on the schematic |
 
 ## ff_wcs_cold
 
@@ -218,10 +218,10 @@ Command: `signoff sim crossings/vga.toml sparam --corner ff_wcs_cold --samples 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain at 2 GHz | at least 12 | 23.655 | dB | ff_wcs_cold vctrl=0.9 | 23.655 | 23.655 | met on the schematic |
-| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.6637 | dB | ff_wcs_cold vctrl=0.9 | 1.6637 | 1.6637 | met on the schematic |
-| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.626 | dB | ff_wcs_cold vctrl=0.3 | -10.866 | -10.626 | met on the schematic |
-| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.566 | dB | ff_wcs_cold vctrl=0.3 | -15.014 | -13.566 | met on the schematic |
+| Maximum gain at 2 GHz | at least 12 | 23.668 | dB | ff_wcs_cold vctrl=0.9 | 23.668 | 23.668 | met on the schematic |
+| Gain deviation from its 2 GHz value, 1 to 2.5 GHz, maximum gain | at most 3 | 1.6585 | dB | ff_wcs_cold vctrl=0.9 | 1.6585 | 1.6585 | met on the schematic |
+| Worst S11, 1 to 2.5 GHz, both gain extremes | at most -9 | -10.626 | dB | ff_wcs_cold vctrl=0.3 | -10.868 | -10.626 | met on the schematic |
+| Worst S22, 1 to 2.5 GHz, both gain extremes | at most -9 | -13.565 | dB | ff_wcs_cold vctrl=0.3 | -15.011 | -13.565 | met on the schematic |
 
 ### ctrl
 
@@ -229,9 +229,9 @@ Command: `signoff sim crossings/vga.toml ctrl --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 16.664 | dB | ff_wcs_cold | 16.664 | 16.664 | met on the schematic |
+| Gain control range at 2 GHz, maximum minus minimum setting | at least 12 | 16.713 | dB | ff_wcs_cold | 16.713 | 16.713 | met on the schematic |
 | Smallest gain step of the control sweep at 2 GHz | at least 0 | 0.0264 | dB | ff_wcs_cold | 0.0264 | 0.0264 | met on the schematic |
-| Spread of the 2 GHz S21 phase over the control range | at most 90 | 52.577 | deg | ff_wcs_cold | 52.577 | 52.577 | met on the schematic |
+| Spread of the 2 GHz S21 phase over the control range | at most 90 | 52.835 | deg | ff_wcs_cold | 52.835 | 52.835 | met on the schematic |
 
 ### noise
 
@@ -239,7 +239,7 @@ Command: `signoff sim crossings/vga.toml noise --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 5.1384 | dB | ff_wcs_cold vctrl=0.9 | 5.1384 | 5.1384 | met on the schematic |
+| Noise figure at 2 GHz, maximum gain, from .noise | at most 8 | 5.1343 | dB | ff_wcs_cold vctrl=0.9 | 5.1343 | 5.1343 | met on the schematic |
 
 ### power
 
@@ -247,9 +247,9 @@ Command: `signoff sim crossings/vga.toml power --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply power at maximum gain | at most 28 | 24.793 | mW | ff_wcs_cold vctrl=0.9 | 24.793 | 24.793 | met on the schematic |
-| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.089923 | V | ff_wcs_cold vctrl=0.9 | 0.089923 | 0.098301 | met on the schematic |
-| OTA output common mode | at least 0.6, at most 0.72 | 0.84407 | V | ff_wcs_cold vctrl=0.9 | 0.84307 | 0.84407 | missed on the schematic |
+| Supply power at maximum gain | at most 28 | 24.809 | mW | ff_wcs_cold vctrl=0.9 | 24.809 | 24.809 | met on the schematic |
+| Smallest V_DS - V_dsat over the OTA's devices, compensation capacitor and its series resistor left out | at least 0.05 | 0.091159 | V | ff_wcs_cold vctrl=0.9 | 0.091159 | 0.09976 | met on the schematic |
+| OTA output common mode | at least 0.6, at most 0.72 | 0.84404 | V | ff_wcs_cold vctrl=0.9 | 0.84309 | 0.84404 | missed on the schematic |
 
 ### ota_k
 
@@ -257,8 +257,8 @@ Command: `signoff sim crossings/vga.toml ota_k --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.6315 |  | ff_wcs_cold vctrl=0.3 | 1.6315 | 1.6315 | met on the schematic |
-| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 19.413 | deg | ff_wcs_cold vctrl=0.3 | 15.85 | 19.413 | met on the schematic |
+| Real part of k = Gm Zf at 2 GHz at minimum gain, OTA outputs AC-shorted | at least 1.2 | 1.6271 |  | ff_wcs_cold vctrl=0.3 | 1.6271 | 1.6271 | met on the schematic |
+| Phase lag of the OTA's short-circuit transconductance at 2 GHz | at least -30, at most 30 | 19.427 | deg | ff_wcs_cold vctrl=0.3 | 15.831 | 19.427 | met on the schematic |
 
 ### loop
 
@@ -266,8 +266,8 @@ Command: `signoff sim crossings/vga.toml loop --corner ff_wcs_cold --samples 0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 84.388 | deg | ff_wcs_cold vctrl=0.9 | 84.388 | 122.21 | met on the schematic |
-| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 50.834 | deg | ff_wcs_cold vctrl=0.45 | 50.834 | 59.591 | met on the schematic |
+| Phase margin of the OTA differential feedback loop, loop-gain probe | at least 45 | 84.317 | deg | ff_wcs_cold vctrl=0.9 | 84.317 | 122.21 | met on the schematic |
+| Phase margin of the OTA common-mode loop, loop-gain probe | at least 45 | 50.863 | deg | ff_wcs_cold vctrl=0.45 | 50.863 | 59.572 | met on the schematic |
 
 ### startup
 
@@ -275,5 +275,5 @@ Command: `signoff sim crossings/vga.toml startup --corner ff_wcs_cold --samples 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 100.22 | ns | ff_wcs_cold vctrl=0.9 | 82.964 | 100.22 | met on the schematic |
-| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 3.3707e-06 | % | ff_wcs_cold ramp=100n vctrl=0.9 | 1.2826e-07 | 3.3707e-06 | met on the schematic |
+| Bias start-up, supply at 90% to tail current within 2% of final | at most 1000 | 100.26 | ns | ff_wcs_cold vctrl=0.9 | 83.025 | 100.26 | met on the schematic |
+| Tail reference after a supply ramp from zero, against the conducting operating point, 100 ns and 20 us ramps | at most 2 | 3.1387e-06 | % | ff_wcs_cold ramp=100n vctrl=0.9 | 2.2732e-08 | 3.1387e-06 | met on the schematic |

@@ -86,6 +86,7 @@ Each entry is a design failure met while building the amplifier, with its cause 
 | A per-device noise split put most of the OTA's noise on its bias generators | Adding a device's total and its partial noise vectors counted some terms twice, and the devices were looked up in a netlist of another revision | Only each device's total vector is summed; the loads and the input pair are the real terms |
 | The headroom row passed a device in triode: its smallest margin read 0.014 V at ss_hot while M24 had -0.126 V | ngspice's compose reads a negative value as a subtraction from the value before it, so the list it built held wrong numbers | The minimum taken one device at a time with if, and the row's run repeated (-0.126 V at ss_hot) |
 | At ss_cold, 12 of the ctrl bench's 25 operating points failed gmin and source stepping and converged only through ngspice's transient fallback, and the startup bench's fallback found the zero-current state | Not isolated to one device. It came and went with the CM amplifier's sizing (NMOS pair, then a 32 um PMOS pair) | With the present design no run of ctrl, sparam, noise, power, loop, ota_k, comb_cm, startup or function at the four corners logs a transient fallback (checked by searching the run logs) |
+| After the level shift of the input common-mode replica moved to about 0.05 A/m (commit 49efe87), ngspice's gmin and source stepping failed and its transient fallback found the operating point in 9 runs of the CI run on that commit: ctrl in six mismatch samples at ss_cold, sparam in one, and power (VCTRL 0.3 V) and tau at ss_v108_tm40_bcs. The nominal tt, ss_hot, ss_cold and ff_cold runs log none | The PMOS level shifters M28 and M30 now work in weak inversion at ss, -40 C. The first version, with M29 at 3 uA, gave 14 such runs, and M29 at 6 uA with a wider M28 gave 9 | Open and listed in signoff/pending (op_fallback_ss_cold). The figures of those runs agree with the neighbouring samples, but the fallback is not a proof of a unique operating point |
 | The startup bench read 59% at the floor once the tail was split | It measured ITAIL alone, which is near zero at the floor | It weighs ITF and ITAIL by their OTA mirror ratios |
 | The function bench's figures at the floor were 0.7 dB under the AC gain | At the floor the loop gain is low, so the OTA's gate swing at -30 dBm is largest and the input pair compresses; near the null the gain follows k - 1 | Not a fault. A transient at VCTRL 0.3 V gives 5.40, 5.35, 5.20 and 4.73 dB at -45, -40, -35 and -30 dBm in, against 5.43 dB AC |
 
@@ -127,7 +128,7 @@ All figures are from `signoff sim signoff/vga.toml sparam` and `power` at the co
 | Target | Best figure | Why |
 |---|---|---|
 | Output 1 dB compression of -4 dBm at 2 GHz, maximum gain (stretch) | About -5.2 dBm out: gain 19.80 dB at -25 dBm in against 20.82 dB AC, then 17.84 dB at -20 dBm (`make compression`, transient at tt, schematic) | The input pair runs at gm/Id 13 at full scale and steers fully near -20 dBm in. Degeneration or a higher overdrive would need 0.05 to 0.1 V more of the 1.08 V stack, which has 0.055 V to spare |
-| Flatness of 2.5 dB at maximum gain at every corner (design target beside the 3 dB limit, which is met) | 2.504 dB at ss_cold (`signoff sim signoff/vga.toml sparam --corner ss_cold`, extracted core) | Three attempts under Bandwidth at maximum gain. More full-scale current costs the headroom of the input pair at ss_cold |
+| Flatness of 2.5 dB at maximum gain at every corner (design target beside the 3 dB limit, which is met) | 2.513 dB at ss_cold (CI run on commit 49efe87, extracted core); 2.504 dB before the level shift of the input common-mode replica moved to L = 0.13 um | Three attempts under Bandwidth at maximum gain. More full-scale current costs the headroom of the input pair at ss_cold |
 | Combiner input capacitance of at most 30 fF on each OTA output, the sides within 5% | 53 fF on OTAP and 35 fF on OTAN at ss_cold (`signoff sim signoff/vga.toml tau --corner ss_cold`) | The OTAP side carries the CD device and the mirror input M11; a narrower M11 unbalanced the paths (attempt 1 above). Not worked on further |
 | Flatness of 3 dB at VCTRL 0.3 V (design target) | 3.66 dB at ss_cold (`make representation`) | Not worked on |
 | Gain within 1.5 dB of a straight line in dB over the control range (stretch) | 3.54, 3.15, 3.48 and 3.91 dB at tt, ss_hot, ss_cold and ff_cold from the model, 3.63, 3.20, 3.52 and 4.04 dB on the transistors (`signoff sim signoff/vga.toml model` and `ctrl`, extracted core). The gain is flat below about 0.42 V and above 0.72 V | One tanh pair steers the tail linearly about its centre, while a gain straight in dB needs a tail current that grows about 1.5 times for each 0.1 V. Three laws were tried, each with two degenerated pairs on the divider tap: 3/8 of the difference current over a wide span near 0.53 V and 5/8 over a narrower span against a second reference (`signoff sim` ctrl at the four corners, noise at ss_hot, function at ss_cold, extracted core). (1) High pair centred near 0.82 V at 2.3 kohm: 0.60, 0.53, 1.14 and 1.18 dB, but the noise figure at maximum gain read 8.52 dB at ss_hot against 8 dB, because the tail reached only 81% of its full-scale current at 0.9 V (at 1.56 kohm the common mode also moved 0.063 V against 0.06 V in the step from 0.9 to 0.3 V at ss_cold). (2) Centred near 0.70 V at 2.3 kohm: 7.91 dB and 2.81 dB worst, with a common-mode swing of 0.061 V in that step. (3) Centred near 0.68 V at 3.1 kohm: every locked row met in the CI run on commit 58cb146, with 1.87 to 2.77 dB from the model, but the noise figure read 7.93 dB against 8 dB at ss_hot and the common-mode swing 0.056 V against 0.06 V at ss_cold, and the row was still missed. Not kept, because it spends the noise margin at maximum gain on a stretch row. A law straight in dB to 0.9 V leaves the tail short of full scale there, and its steep top slews the tail. The row needs noise margin at maximum gain at ss_hot and a faster common-mode path in the OTA |
