@@ -292,29 +292,29 @@ C {devices/lab_pin.sym} 180 600 2 0 {name=l180 sig_type=std_logic lab=PF}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l181 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l182 sig_type=std_logic lab=VDD}
 T {floor current, 4.2 uA} 250 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MR1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MR1 l=4.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 570 0 0 {name=l183 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 480 600 2 0 {name=l184 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l185 sig_type=std_logic lab=RR1}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l186 sig_type=std_logic lab=VSS}
-T {L 0.5 um, Vgs 0.30 V falls with temperature} 550 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RR1 w=0.5e-6 l=128e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {strong inversion on the floor current, so Vgs rises with temperature; about 0.6 V at tt} 550 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RR1 w=0.5e-6 l=20e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l187 sig_type=std_logic lab=RR1}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l188 sig_type=std_logic lab=VSS}
-T {rising part 0.28 V, VREF 0.58 V at tt} 820 590 0 0 0.2 0.2 {}
+T {0.05 V, lifts the references where the floor current is high} 820 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MF10 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 570 0 0 {name=l189 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 600 2 0 {name=l190 sig_type=std_logic lab=PF}
 C {devices/lab_pin.sym} 1120 630 0 0 {name=l191 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1120 600 0 0 {name=l192 sig_type=std_logic lab=VDD}
 T {floor current, 4.2 uA} 1150 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MR2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MR2 l=4.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 570 0 0 {name=l193 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1380 600 2 0 {name=l194 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1420 630 0 0 {name=l195 sig_type=std_logic lab=RR2}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l196 sig_type=std_logic lab=VSS}
 T {matches MR1} 1450 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=RR2 w=0.5e-6 l=128e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=RR2 w=0.5e-6 l=20e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1700 570 0 0 {name=l197 sig_type=std_logic lab=RR2}
 C {devices/lab_pin.sym} 1700 630 0 0 {name=l198 sig_type=std_logic lab=VSS}
 T {matches RR1} 1720 590 0 0 0.2 0.2 {}

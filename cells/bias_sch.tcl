@@ -7,11 +7,13 @@ source [file join [file dirname [info script]] schematic.tcl]
 set floor_l 21.8e-6
 set full_l 3.46e-6
 set balun_l 7.3e-6
-set ref_l 128e-6
+set ref_l 20e-6
 
 # Steering pair, its degeneration and the control divider
 # Keep the degeneration small: at 85 C the off side needs about 0.2 V beyond
-# I*R to fall below 1% of the difference current, out of 0.26 V at the ends.
+# I*R to fall below 1% of the difference current. The references rise with
+# temperature, so at 85 C the low end sits 0.25 V or more below VMID, which
+# covers the floor cell's mismatch in VMID (20 mV sigma at ff, 85 C).
 set pair_w 40u
 set pair_l 0.5u
 set pair_ng 8
@@ -88,10 +90,10 @@ nmos MD2 2000 300 32u 4u 8 CS ND VSS VSS "steering tail, Vds 0.29 V at VCTRL 0.6
 
 # Control references
 pmos MF9 200 600 4u 2u 2 VDD PF VREF VDD "floor current, 4.2 uA"
-nmos MR1 500 600 8u 0.5u 2 VREF VREF RR1 VSS "L 0.5 um, Vgs 0.30 V falls with temperature"
-resistor rppd RR1 800 600 0.5e-6 $ref_l RR1 VSS "rising part 0.28 V, VREF 0.58 V at tt"
+nmos MR1 500 600 1u 4.5u 1 VREF VREF RR1 VSS "strong inversion on the floor current, so Vgs rises with temperature; about 0.6 V at tt"
+resistor rppd RR1 800 600 0.5e-6 $ref_l RR1 VSS "0.05 V, lifts the references where the floor current is high"
 pmos MF10 1100 600 4u 2u 2 VDD PF VMID VDD "floor current, 4.2 uA"
-nmos MR2 1400 600 8u 0.5u 2 VMID VMID RR2 VSS "matches MR1"
+nmos MR2 1400 600 1u 4.5u 1 VMID VMID RR2 VSS "matches MR1"
 resistor rppd RR2 1700 600 0.5e-6 $ref_l RR2 VSS "matches RR1"
 
 # Control divider, VA between VCTRL and VREF
