@@ -401,7 +401,7 @@ now covers it.
    * - 6
      - Headroom and the step's common mode missed at corners outside CI's four
      - The corner sweep (`make corners`, doc/corners.md); the input common-mode replica's level shift at a twelfth of its density, which clears M29; five worst corners kept as CI corners
-     - ota_headroom and the step rows at ff_v108_t85_wcs, ss_v108_tm40_bcs, ff_v108_t27, ff_v120_t85_wcs and ff_v132_t85_bcs
+     - ota_headroom and the step rows at ff_v108_t85_wcs, ss_v108_tm40_bcs, ff_v108_t27, ff_v120_t85_wcs, ff_v132_t85_bcs and ff_v108_tm40_wcs
      - open: ota_headroom and five step rows miss at those corners and stand in signoff/pending with three attempts each in the design notes (step_settle_down has none aimed at it)
    * - 7
      - Gain range in mismatch near its limit at ss_cold
@@ -413,3 +413,8 @@ now covers it.
      - README figures from the CI run named in it; one table reader (tools/table.tcl) and one harness (tests/harness.tcl); tools/datasheet.tcl reads report.json; tests for the merge and the surviving mutants
      - README; make unit (163 passed in the CI run on d145ea2)
      - done; each listed mutant of p1db, layout_rules and merge_fingers was applied to a copy and failed make unit
+   * - 9
+     - Range 10.7 dB in mismatch sample 97 at ff_v132_t85_bcs; VMID sat low at 85 C and followed the floor cell
+     - Strong-inversion reference diodes, so VMID rises with temperature
+     - gain_range_mismatch_fast, 100 samples
+     - met, 13.7 dB worst (signoff run on e2dd208)

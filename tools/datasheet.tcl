@@ -745,8 +745,9 @@ line
 line "The VGA works from a 1.08 to 1.32 V supply over -40 to 85 C. It is signed off at the [llength [dict get $vga corners]] corners below,\
     which combine the process corner of the sg13_lv devices with the supply, the temperature and the corner of the\
     resistors and capacitors. The first four are the specification's, and the others are the worst corners of the\
-    whole range for the headroom and gain-step rows (doc/corners.md). The mismatch rows take 20 samples with fixed\
-    seeds at tt, and the project's mismatch rows at ss_cold."
+    whole range for the headroom and gain-step rows, from the corner sweep (doc/corners.md) and from the function\
+    testbench at the wcs twins (doc/design_notes.md). The mismatch rows take 20 samples with fixed seeds at tt, and\
+    the project's mismatch rows 20 at ss_cold and 100 at ff_v132_t85_bcs."
 line
 line "| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors (PDK corner) |"
 line "|---|---|---|---|---|"

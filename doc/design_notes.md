@@ -43,6 +43,7 @@ Each entry is a design failure met while building the amplifier, with its cause 
 | monotonic failed at ss_cold (-0.022 dB smallest step) | The steering pair was fully steered over the bottom fifth of the range, so the gain was flat there and numerical ripple made a negative step | Degenerated pair at L = 0.5 um and a divider of 10/11, which spreads the transition over the middle of the range |
 | The tail cascode of the steering pair went into triode once the pair was degenerated | Its gate shared VMID with the pair | Cascodes removed and the pair moved to L = 0.5 um |
 | Gain range 12.43 dB and maximum gain 16.54 dB in mismatch sample 10 at tt, against 17.16 and 19.83 dB without mismatch (CI run on commit dd2d1de, extracted core) | The full-scale constant-gm cell had one 4 um finger against its 1:4 replica, and their V_th difference left the full-scale tail 40% low in that sample. Earlier CI runs had drawn a kinder sample from the same seeds, before the OTA core gained three devices | The full-scale cell runs at four fingers (16 um) with a quarter of the resistance (2 um wide, 3.46 um), like the floor cell, and MH5 copies a quarter of it. Range 15.34 dB or more and maximum gain 17.86 dB or more over the samples (`signoff sim signoff/vga.toml ctrl` and `sparam --corner tt --samples 20`) |
+| Gain range 10.66 dB in mismatch sample 97 of 100 at ff_v132_t85_bcs, and 8 of 800 samples under 12 dB, all at fast process and 85 C (`signoff sim` ctrl with `--samples 100` at eight corners, extracted core) | VREF and VMID were the floor cell's 4.2 uA copies into an L = 0.5 um diode in weak inversion over 128 um of rppd. VMID sat at 0.52 to 0.55 V at ff, 85 C, where the steering pair needs the most margin, and its 0.28 V of I·R carried the floor cell's whole current mismatch (28 mV sigma). In sample 97 VMID fell by 74 mV, the off side carried 11% of the difference current at VCTRL 0.3 V, and the tail there was 1.94 times its floor | MR1 and MR2 at 1 by 4.5 um in strong inversion over 20 um of rppd, on the same current. VMID now rises with temperature, to 0.58 to 0.70 V at 85 C over the whole range, stays at or below its former level at -40 C, and moves by 20 mV sigma. In sample 97 the off side carries 2.0%. The range reads 13.73 dB or more over 100 samples at ff_v132_t85_bcs, 14.03 dB at ff_v108_t85_bcs and 12.80 dB at ss_cold (12.82 dB before). Two other fixes were run on 178 ctrl runs (the whole range and the worst samples): 160 um of rppd alone, which also lifted VMID by 57 mV at ss, -40 C (operating points), where the ss_cold samples whose VMID sits high already show first steps of 0.003 dB, and references fed from the IBIAS mirror, which held the range but took the smallest nominal step to 0.006 dB at ss, 1.32 V, -40 C and would tie the gain law to the user's IBIAS |
 
 ## Combiner
 
@@ -184,7 +185,7 @@ Closing the row over the whole range needs less V_dsat in the stack at 85 C or a
 
 ## Gain-step common mode over the whole operating range
 
-The corner sweep (`make corners`) puts the step rows' worst corners here: the lowest common mode 0.580 V and the swing after the down step 0.081 V at ss, 1.08 V, -40 C, bcs, the swing after the up step 0.082 V at ff, 1.32 V, 85 C, bcs, the highest common mode 0.7234 V at ff, 1.08 V, 27 C, and the settling after the down step 104.2 ns at ff, 1.2 V, 85 C, wcs (`signoff sim signoff/vga.toml function` at each, extracted core). The CI corners meet every step row.
+The corner sweep (`make corners` on commit ae2ac2f) put the step rows' worst corners at ss, 1.08 V, -40 C, bcs (lowest common mode and the swing after the down step), ff, 1.32 V, 85 C, bcs (the swing after the up step), ff, 1.08 V, 27 C (highest common mode) and ff, 1.2 V, 85 C, wcs (settling after the down step), and CI keeps them. Since the control references rise with temperature (Bias, above), VA crosses VMID later in the up step and earlier in the down step at 85 C. The signoff run on commit e2dd208 reads a lowest common mode of 0.577 V and a swing after the down step of 0.084 V at ss_v108_tm40_bcs, a swing after the up step of 0.089 V at ff_v132_t85_bcs (0.081 V before) and a highest common mode of 0.7256 V at ff_v108_t85_wcs (extracted core). No step row misses at a CI corner where it held before.
 
 The excursion has two parts, both measured with current probes in the function testbench's deck at those corners, without the RF tone.
 
@@ -201,4 +202,4 @@ The excursion has two parts, both measured with current probes in the function t
 
 A cascode on M13 with its gate at VINCM, which holds M13's drain near V(S), was also tried in the deck without the tone, with MC2 raised from 30 to 40 um to rebalance the complement: the ss, -40 C, bcs corner improved to 0.057 V each way and a lowest CM of 0.601 V, but the swing after the up step grew to 0.084 to 0.122 V at the three ff corners, because the complement mirror's own error still changes with the corner. Closing the step rows over the whole range needs both mirrors held at the V_DS of their outputs (M13 at V(S), M9 at V(X)) and pedestals that keep both steered branches conducting through the step. That is a change to the drawn core and was not made here.
 
-The settling after the down step at ff, 1.2 V, 85 C, wcs (104.2 ns) is a separate miss. Two checks on the full function testbench at that corner left it in place: the cascode-gate resistors R5 and R6 at half length gave 104.2 ns, and twice the follower current in M31 gave 103.7 ns, so neither the cascode gates' RC nor the input common-mode follower sets it. No attempt aimed at this row has been made.
+The settling after the down step is a separate miss. At ff, 1.2 V, 85 C, wcs it read 104.2 ns before the reference change, and two checks there left it in place: the cascode-gate resistors R5 and R6 at half length gave 104.2 ns, and twice the follower current in M31 gave 103.7 ns, so neither the cascode gates' RC nor the input common-mode follower sets it. The reference change took it to 93.7 ns there and to 95.7 ns or less at the other CI corners of that time. The sweep had run the function testbench at only five wcs twins, so it was run at 17 more wcs twins of ff, fs and tt corners at -40, 27 and 85 C (`signoff sim` function at each, extracted core). Every ff twin at -40 and 27 C misses, as does fs, 1.08 V, -40 C, wcs (104.7 ns). The worst is 112.7 ns at ff, 1.08 V, -40 C, wcs (106.2 ns before the reference change), and that corner is now a CI corner (ff_v108_tm40_wcs). No attempt aimed at this row has been made.
