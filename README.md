@@ -27,9 +27,11 @@ doc/datasheet.md is the datasheet: pins, operating range, every figure of the sp
 |---|---|---|
 | RFIN | RF input, 50 ohm, DC blocked | 1 to 2.5 GHz |
 | RFOUT | RF output, 50 ohm, DC blocked | 1 to 2.5 GHz |
-| VCTRL | gain control, 1.5 Mohm to an internal reference | 0.3 V (minimum gain) to 0.9 V (maximum gain); the steering pair is fully steered at both ends, so beyond them the tail current stays near its floor or its full-scale value |
+| VCTRL | gain control, into a high-impedance resistive divider to an internal reference: 1.8 Mohm at tt, 1.2 to 2.7 Mohm over the CI corners | 0.3 V (minimum gain) to 0.9 V (maximum gain). At fast process the steering pair is not fully steered at 0.3 V, so the gain keeps falling below 0.3 V (0.9 dB lower at 0 V at ff_v108_t85_wcs). At slow process and 85 C the gain still rises a little above 0.9 V (0.2 dB at 1.08 V at ss_hot) |
 | IBIAS | reference current into the pin | 50 uA |
 | VDD, VSS | supply | 1.08 to 1.32 V |
+
+The VCTRL figures come from the signoff run on commit e2dd208, with the extracted core: the resistance from the model testbench's fit of the control current at 0.3 and 0.9 V, and the gains from the ctrl testbench's deck run at VCTRL 0, 0.3, 0.9 and 1.08 V.
 
 ## Results
 
