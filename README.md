@@ -35,30 +35,30 @@ The VCTRL figures come from the signoff run on commit e2dd208, with the extracte
 
 ## Results
 
-All figures come from `signoff run signoff/vga.toml` in `.ci/run` on a fresh clone of commit 49efe87 (SIGNOFF OPEN, CI duration 1043 s on 8 cores). The OTA core in them is the extracted layout (Magic, wiring capacitance), merged into one device a drawn unit, and the feedback network, balun, combiner and bias are schematic. signoff's table marks these rows "on the schematic"; the runs' netlists hold the extracted core. CI runs every row at nine corners: the specification's tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and five corners that the sweep over the whole operating range found worst for the headroom and gain-step rows (ff_v108_t85_wcs, ss_v108_tm40_bcs, ff_v108_t27, ff_v120_t85_wcs and ff_v132_t85_bcs, named after process, supply, temperature and passives). The worst column is the worst of those nine corners, or of the 20 mismatch samples. doc/datasheet.md, written by the same run, gives the least and greatest value of every row.
+All figures come from `signoff run signoff/vga.toml` in `.ci/run` on a fresh clone of commit e0b09ce (SIGNOFF OPEN, CI duration 717 s on 8 cores). The OTA core in them is the extracted layout (Magic, wiring capacitance), merged into one device a drawn unit, and the feedback network, balun, combiner and bias are schematic. signoff's table marks these rows "on the schematic"; the runs' netlists hold the extracted core. CI runs every row at ten corners: the specification's tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and six corners found worst over the whole operating range for the headroom and gain-step rows (ff_v108_t85_wcs, ss_v108_tm40_bcs, ff_v108_t27, ff_v120_t85_wcs, ff_v132_t85_bcs and ff_v108_tm40_wcs, named after process, supply, temperature and passives). The worst column is the worst of those ten corners, or of the mismatch samples. doc/datasheet.md, written by the same run, gives the least and greatest value of every row.
 
-The run ends SIGNOFF OPEN, not signed off: the headroom row and five gain-step rows miss at the added corners, and each stands in signoff/pending with its best figure. Every specification row holds at all nine corners.
+The run ends SIGNOFF OPEN, not signed off: the headroom row and five gain-step rows miss at the added corners, and each stands in signoff/pending with its best figure. Every specification row holds at all ten corners.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 13.9 dB | ff_v132_t85_bcs | met |
-| Maximum gain at 2 GHz | >= 12 dB | 18.2 dB | ss_hot | met |
-| Gain control range at 2 GHz | >= 12 dB | 13.7 dB | ff_v132_t85_bcs | met |
-| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.018 dB | ff_v108_t27 | met |
-| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 57.0 deg | ff_cold | met |
+| Gain step of a 2 GHz tone, VCTRL 0.3 to 0.9 V (transient) | >= 12 dB | 15.3 dB | ss_v108_tm40_bcs | met |
+| Maximum gain at 2 GHz | >= 12 dB | 18.0 dB | ss_hot | met |
+| Gain control range at 2 GHz | >= 12 dB | 14.8 dB | ss_v108_tm40_bcs | met |
+| Smallest gain step of a 25-point control sweep | >= 0 dB | 0.018 dB | ff_cold | met |
+| Spread of the 2 GHz S21 phase over the control range | <= 90 deg | 56.7 deg | ff_cold | met |
 | Gain flatness 1 to 2.5 GHz at maximum gain | <= 3 dB | 2.51 dB | ss_cold | met |
 | S11, 1 to 2.5 GHz, both gain ends | <= -9 dB | -10.2 dB | ff_cold | met |
-| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.5 dB | ss_hot | met |
-| Noise figure at 2 GHz, maximum gain | <= 8 dB | 7.47 dB | ss_hot | met |
+| S22, 1 to 2.5 GHz, both gain ends | <= -9 dB | -13.4 dB | ff_v108_tm40_wcs | met |
+| Noise figure at 2 GHz, maximum gain | <= 8 dB | 7.53 dB | ss_hot | met |
 | Supply power at maximum gain (typical only) | <= 28 mW | 21.9 mW | tt | met |
 | Differential loop phase margin, five control voltages | >= 45 deg | 85.9 deg | ff_cold | met |
 | Common-mode loop phase margin, five control voltages | >= 45 deg | 54.8 deg | ss_cold | met |
-| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 174 ns | ff_v108_t85_wcs | met |
+| Bias start-up, supply at 90% to tail current within 2% | <= 1000 ns | 158 ns | ff_v108_t85_wcs | met |
 | Maximum gain, 20 mismatch samples at tt | >= 12 dB | 19.6 dB | sample 2 | met |
 | Gain control range, 20 mismatch samples at tt | >= 12 dB | 14.3 dB | sample 17 | met |
-| Model against transistors, gain at five control voltages | <= 0.5 dB | 0.24 dB | ff_cold | met |
+| Model against transistors, gain at five control voltages | <= 0.5 dB | 0.23 dB | ff_cold | met |
 | Output 1 dB compression (stretch, model) | >= -4 dBm | -9.8 dBm | ss_cold | missed |
-| Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | 3.55 dB | ff_cold | missed |
+| Gain linearity in dB over the control range (stretch, model) | <= 1.5 dB | 3.80 dB | ff_v108_tm40_wcs | missed |
 | OTA core area (stretch) | reported | 39,856 um2 | | measured |
 
 The project's own rows in signoff/vga.toml from the same run:
@@ -67,24 +67,25 @@ The project's own rows in signoff/vga.toml from the same run:
 |---|---|---|---|---|
 | Real part of k = Gm Zf at 2 GHz, minimum gain, OTA outputs AC-shorted | >= 1.2 | 1.35 | ss_v108_tm40_bcs | met |
 | Phase lag of the OTA's short-circuit Gm at 2 GHz, both ends | within 30 deg | 22.9 deg | ss_cold | met |
-| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | -0.009 V (0.052 V at the four specification corners) | ff_v108_t85_wcs | missed, pending |
-| OTA output common mode at 1.08 V | 0.60 to 0.72 V | 0.662 to 0.676 V | | met |
-| Gain step, lowest 2 GHz output against the lower end's, both ways | >= -1 dB | -0.079 dB | ff_v108_t85_wcs | met |
-| Gain step, settling within 0.5 dB, up | <= 100 ns | 49 ns | ss_hot | met |
-| Gain step, settling within 0.5 dB, down | <= 100 ns | 105.7 ns | ff_v108_t85_wcs | missed, pending |
-| Gain step, OTA output common mode at 1.08 V, lowest | >= 0.60 V | 0.582 V | ss_v108_tm40_bcs | missed, pending |
-| Gain step, OTA output common mode at 1.08 V, highest | <= 0.72 V | 0.7235 V | ff_v108_t27 | missed, pending |
-| Gain step, output common-mode excursion, up | <= 0.06 V | 0.081 V | ff_v132_t85_bcs | missed, pending |
-| Gain step, output common-mode excursion, down | <= 0.06 V | 0.080 V | ss_v108_tm40_bcs | missed, pending |
+| Smallest V_DS - V_dsat of the OTA devices, VCTRL 0.3 and 0.9 V | >= 0.05 V | -0.010 V (0.052 V at the four specification corners) | ff_v108_t85_wcs | missed, pending |
+| OTA output common mode at 1.08 V | 0.60 to 0.72 V | 0.662 to 0.678 V | | met |
+| Gain step, lowest 2 GHz output against the lower end's, both ways | >= -1 dB | -0.091 dB | ff_v108_tm40_wcs | met |
+| Gain step, settling within 0.5 dB, up | <= 100 ns | 62 ns | ss_hot | met |
+| Gain step, settling within 0.5 dB, down | <= 100 ns | 112.7 ns | ff_v108_tm40_wcs | missed, pending |
+| Gain step, OTA output common mode at 1.08 V, lowest | >= 0.60 V | 0.577 V | ss_v108_tm40_bcs | missed, pending |
+| Gain step, OTA output common mode at 1.08 V, highest | <= 0.72 V | 0.7256 V | ff_v108_t85_wcs | missed, pending |
+| Gain step, output common-mode excursion, up | <= 0.06 V | 0.089 V | ff_v132_t85_bcs | missed, pending |
+| Gain step, output common-mode excursion, down | <= 0.06 V | 0.084 V | ss_v108_tm40_bcs | missed, pending |
 | Combiner common-mode gain against differential gain at 2 GHz | <= -20 dB | -23.1 dB | ff_cold | met |
 | Gain control range, 20 mismatch samples at ss_cold | >= 12.5 dB | 12.9 dB | sample 10 | met |
 | Maximum gain, 20 mismatch samples at ss_cold | >= 12 dB | 16.8 dB | sample 2 | met |
+| Gain control range, 100 mismatch samples at ff_v132_t85_bcs | >= 12 dB | 13.7 dB | sample 30 | met |
 | Zf times the OTA output node capacitance at 2 GHz, full scale | <= 170 ps | 160 ps | ff_v108_t85_wcs | met |
 | Envelope, noise-figure and start-up method rows | see signoff/vga.toml | | | met |
 
 Zf times the output node's capacitance at 2 GHz and full scale (benches/tau.sp, rows tau_outp and tau_outn) reads 134 and 125 ps at tt, 154 and 139 ps at ss_hot, 144 and 131 ps at ss_cold and 114 and 111 ps at ff_cold (OUTP and OUTN), and 160 and 149 ps at ff_v108_t85_wcs, the largest of the added corners (same CI run, extracted core). The bench takes the node with the OTA inputs at AC ground and the Zf branch removed, so its capacitance (178 to 207 fF at ss_cold) leaves out the Miller share that the earlier estimate of about 330 fF included. The same bench reads the combiner's input capacitance at 53 fF on OTAP and 35 fF on OTAN at ss_cold, against a budget of 30 fF and 5% that is not met (doc/design_notes.md).
 
-The headroom row misses at 85 C because the span that the input pair and cascode leave for the X nodes at 1.08 V is only a few millivolts wide and the L = 2 um floor diodes sit about 0.01 V above V_dsat there. The gain-step rows miss because the steered tail's and the complement's mirrors have ratio errors that change with the corner. doc/design_notes.md gives the analysis and three attempts for each (Headroom over the whole operating range, Gain-step common mode over the whole operating range), and doc/attempts/ holds the records that signoff/vga.toml names as out of reach. The sweep itself (`make corners`, doc/corners.md) is that of commit ae2ac2f, the first version of the headroom change. Its worst corners are the ones CI now keeps; the power figures of the present design at those corners are the CI run's above. In that CI run ngspice needed its transient fallback for the operating point in 9 runs at ss, -40 C (signoff/pending, op_fallback_ss_cold).
+The headroom row misses at 85 C because the span that the input pair and cascode leave for the X nodes at 1.08 V is only a few millivolts wide and the L = 2 um floor diodes sit about 0.01 V above V_dsat there. The gain-step common-mode rows miss because the steered tail's and the complement's mirrors have ratio errors that change with the corner. The settling after the down step misses at the wcs twins of the ff corners at -40 and 27 C, which the function testbench found at wcs twins that the sweep had left out. doc/design_notes.md gives the analysis and three attempts for each (Headroom over the whole operating range, Gain-step common mode over the whole operating range), and doc/attempts/ holds the records that signoff/vga.toml names as out of reach. The sweep itself (`make corners`, doc/corners.md) is that of commit ae2ac2f, the first version of the headroom change. Its worst corners are the ones CI keeps, together with ff_v108_tm40_wcs for the settling; the figures of the present design at those corners are the CI run's above. In that CI run ngspice needed its transient fallback for the operating point in 9 runs at ss, -40 C (signoff/pending, op_fallback_ss_cold).
 
 ## OTA core layout
 
@@ -102,8 +103,8 @@ signoff/ota_core.toml judges the drawn core on its own (from the same CI run):
 | LVS, Magic extraction against the schematic | 50 devices and 17 ports match |
 | Wiring capacitance extracted | 3221 fF in all |
 | Area, bounding box | 39,856 um2 (134.3 x 296.8 um) |
-| Real part of k at 2 GHz, core with its network and bias, VCTRL 0.3 V (tt, worst) | 1.54, 1.46 at ss_hot (limit 1.2) |
-| Phase lag of the core's Gm at 2 GHz, both ends (tt, worst) | 22.6 deg, 24.7 deg at ss_hot (limit 30 deg) |
+| Real part of k at 2 GHz, core with its network and bias, VCTRL 0.3 V (tt, worst) | 1.46, 1.36 at ss_hot (limit 1.2) |
+| Phase lag of the core's Gm at 2 GHz, both ends (tt, worst) | 24.8 deg, 27.7 deg at ss_hot (limit 30 deg) |
 | Largest distance from N+ outside an NWell to a substrate tie, tools/layout_rules.py | 5.44 um (limit 20 um) |
 | Places beside wide Metal1 to TopMetal2 lines under the PDK's wide-line space | 0; smallest space 0.40 um on Metal2 to Metal5 (limit 0.24 um), 1.2 um where width and run pass 10 um (limit 0.6 um) |
 | Planted fault: one input-pair unit strapped to the wrong drain | caught by LVS |
@@ -139,7 +140,7 @@ The project needs `signoff`, the sign-off command installed with the machine ima
 
 `tclsh tools/p1db.tcl TABLE` reads such a power sweep (header `# pin_dbm pout_dbm`, rows in any order) and prints gain_db, ip1db_dbm and op1db_dbm. The small-signal gain is taken at the lowest input power, so you should start the sweep well below compression. The input 1 dB point is interpolated linearly in gain against input power at the first 1 dB fall, and the output point is ip1db_dbm + gain_db - 1. The tests read a hard limiter in 2 dB steps and a cubic in 1 dB steps within 0.04 dB of their exact points.
 
-`make corners` runs the power testbench at all 45 corners of process, supply and temperature with typical, bcs and wcs passives, and the function testbench at the 45 typical corners and at the passive twins of the five with the least margin, then writes doc/corners.md. It takes about 70 minutes with four runs at a time (CORNERS_JOBS sets the number) and is not part of CI. The five corners that CI keeps from it are defined in signoff/vga.toml, and the sweep runs them under the same names.
+`make corners` runs the power testbench at all 45 corners of process, supply and temperature with typical, bcs and wcs passives, and the function testbench at the 45 typical corners and at the passive twins of the five with the least margin, then writes doc/corners.md. It takes about 70 minutes with four runs at a time (CORNERS_JOBS sets the number) and is not part of CI. The corners that CI keeps from it, and ff_v108_tm40_wcs from the function testbench at further wcs twins, are defined in signoff/vga.toml, and the sweep runs them under the same names.
 
 `make representation` runs the S-parameter testbench at ss_cold (CORNER_REP sets another) with the core merged into one device a drawn unit, as sign-off simulates it, and finger by finger as Magic extracts it, and prints both. `make unitcap` draws one cascode unit alone, extracts it and prints its gate and drain capacitance at 2 GHz in five netlist forms. doc/design_notes.md explains the choice between them.
 
